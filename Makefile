@@ -42,5 +42,19 @@ crossings:
 		| tee runs/crossings.log
 	cp build/signoff/crossings/spec/table.md runs/crossings.md
 
+# offset with mismatch in one block alone, same seeds as the offset row
+offset-split:
+	@mkdir -p build/split runs
+	@for keep in mult_core filter; do \
+		$(PYTHON) tools/split_mismatch.py --keep $$keep --out build/split/$$keep || exit 1; \
+		printf '%s\n' 'include = "signoff/onadem.limits.toml"' "name = \"split_$$keep\"" '[library]' \
+			'cells = ["sumnet", "mult_core", "filter", "bias"]' \
+			"schematic = \"build/split/$$keep/{cell}.spice\"" 'bench = "offset"' \
+			'reason = "mismatch in one block alone"' '[[bench]]' 'name = "offset"' \
+			'deck = "benches/offset.sp"' 'post = "python3 tools/figures.py offset"' \
+			> build/split/$$keep.toml; \
+		signoff sim build/split/$$keep.toml offset --corner tt -j $(JOBS) | tee runs/offset_$$keep.log; \
+	done
+
 clean:
 	rm -rf build

@@ -1,14 +1,14 @@
-* bias
 .subckt bias ibias ibc ibf vdd vss
 
-* reference diode
-* 1 uA, WL 80 um2 so the outputs match to about 0.3 %
+* REFERENCE
+* long device, WL 80 um2, so the copies match to about 0.3 %
 xmref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* core current, 1 uA
+* CORE, 1 uA
 xmcore ibc ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* filter current, 0.5 uA as two units in series
+* FILTER, 0.5 uA
+* two reference units in series give half the current
 xmfilt_a ibf ibias filt_mid vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfilt_b filt_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

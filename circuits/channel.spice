@@ -1,4 +1,3 @@
-* channel
 .subckt channel xp xn yp yn outp outn ibias vdd vss
 xsum xp xn yp yn sp sn dp dn vss sumnet
 xcore sp sn dp dn op on ibc vdd vss mult_core

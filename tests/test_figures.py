@@ -1,0 +1,476 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "tools" / "figures.py"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def write(path, columns):
+    """Write columns the way ngspice wrdata does with wr_vecnames and wr_singlescale."""
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run(bench, directory=None, *extra, env=None, cwd=ROOT):
+    command = [sys.executable, str(SCRIPT), bench, *extra]
+    if directory is not None:
+        command += ["--dir", str(directory)]
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    environment.update(env or {})
+    result = subprocess.run(command, capture_output=True, text=True, env=environment, cwd=cwd)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+def passes(bench, directory, *extra):
+    result, figures = run(bench, directory, *extra)
+    assert result.returncode == 0, result.stderr
+    return figures
+
+
+def fails(bench, directory, *extra, message=""):
+    result, figures = run(bench, directory, *extra)
+    assert result.returncode != 0, result.stdout
+    assert message in result.stderr
+    return result
+
+
+# SYNTHETIC RUNS
+
+def make_core_dc(directory, k=4.0, vos=3e-3, error=3.2e-3, k_rs0=4.4):
+    levels = np.linspace(-0.2, 0.2, 9)
+    vx, vy = (values.ravel() for values in np.meshgrid(levels, levels))
+
+    # Orthogonal to vx vy and to 1 on this grid, so the fit leaves it whole as the residual.
+    shape = vx ** 2 - np.mean(vx ** 2)
+    shape /= np.max(np.abs(shape))
+
+    sweep = np.arange(len(vx))
+    write(directory / "core_dc.dat", {"v-sweep": sweep, "vx": vx, "vy": vy,
+                                      "vout": k * vx * vy + vos + error * shape,
+                                      "vxpin": 0.9 * vx, "vypin": 0.95 * vy})
+    write(directory / "core_dc_rs0.dat", {"v-sweep": sweep, "vx": vx, "vy": vy,
+                                          "vout": k_rs0 * vx * vy + vos, "vxpin": vx, "vypin": vy})
+    return ["core_dc.dat", "core_dc_rs0.dat"]
+
+
+def make_core_ac(directory, response=None):
+    frequency = np.logspace(3, 9, 6 * 200 + 1)
+    if response is None:
+        response = 2.0 / (1 + 1j * frequency / 7e6)
+    else:
+        response = response(frequency)
+    write(directory / "core_ac.dat", {"frequency": frequency, "gain": np.abs(response)})
+    return ["core_ac.dat"]
+
+
+def second_order(f0, q):
+    return lambda frequency: 1 / (1 - (frequency / f0) ** 2 + 1j * frequency / (q * f0))
+
+
+def loop_gain(gain, pole1, pole2):
+    return lambda frequency: gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+
+
+def loop_answer(gain, pole1, pole2):
+    """Unity-gain frequency and phase lag of loop_gain, solved as a quadratic in f^2."""
+    a, b, c = 1 / (pole1 * pole2) ** 2, 1 / pole1 ** 2 + 1 / pole2 ** 2, 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    lag = math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
+    return unity, lag
+
+
+def make_loops(directory, files, loops, start=10.0):
+    frequency = np.logspace(math.log10(start), 10, int(40 * (10 - math.log10(start))) + 1)
+    for file, loop in zip(files, loops):
+        response = loop(frequency)
+        write(directory / file, {"frequency": frequency, "lg_re": response.real, "lg_im": response.imag})
+    return list(files)
+
+
+MIRROR = ["mirror_loop_a.dat", "mirror_loop_b.dat"]
+CMFB = ["cmfb_loop1.dat", "cmfb_loop2.dat"]
+
+
+def make_mirror_loop(directory):
+    return make_loops(directory, MIRROR, [loop_gain(300, 1e5, 3e7), loop_gain(300, 1e5, 1e8)])
+
+
+def make_cmfb_loop(directory):
+    return make_loops(directory, CMFB, [loop_gain(1000, 100, 2e5), loop_gain(1000, 100, 1e6)])
+
+
+def make_core_thd(directory, periods=10.0, start=0.0):
+    time = np.arange(0, round(periods * 500) + 1) * 20e-9
+    phase = 2 * np.pi * 100e3 * time
+    vout = 0.01 + 0.2 * np.sin(phase) + 2e-3 * np.sin(2 * phase + 0.3) + 1e-3 * np.cos(3 * phase)
+    vout += np.where(time < start, 0.5, 0.0)
+    write(directory / "core_thd.dat", {"time": time, "vout": vout})
+    return ["core_thd.dat"]
+
+
+THD_PCT = math.hypot(2e-3, 1e-3) / 0.2 * 100
+
+
+def uniform_time(length):
+    return np.arange(0, round(length / 20e-9) + 1) * 20e-9
+
+
+def make_demod(directory, time=None):
+    time = uniform_time(200e-6) if time is None else time
+    vout = (0.08 + np.where(time < 100e-6, 0.05, 0.0)
+            + 1.6e-4 * np.cos(2 * np.pi * 200e3 * time + 0.7) + 1e-3 * np.sin(2 * np.pi * 400e3 * time))
+    ivdd = 30e-6 + 2e-6 * np.sin(2 * np.pi * 200e3 * time)
+    write(directory / "demod.dat", {"time": time, "vout": vout, "ivdd": ivdd, "vdd": np.full_like(time, 1.8)})
+    return ["demod.dat"]
+
+
+def make_offset(directory, values=(-4.2e-3,)):
+    write(directory / "offset.dat", {"v(xp)": np.full(len(values), 0.2), "vout": values})
+    return ["offset.dat"]
+
+
+QUAD_MEANS = {"i": 0.08, "q": 1.2e-3, "0": 4e-4}
+
+
+def make_quad(directory):
+    time = uniform_time(150e-6)
+    for name, mean in QUAD_MEANS.items():
+        vout = mean + np.where(time < 100e-6, 0.02, 0.0) + 1e-4 * np.sin(2 * np.pi * 200e3 * time)
+        write(directory / f"quad_{name}.dat", {"time": time, "vout": vout})
+    return [f"quad_{name}.dat" for name in QUAD_MEANS]
+
+
+WINDOWS = """\
+# bias current and core CM
+ibias_core 0.8e-6 1.2e-6   # within 20%
+
+vcm 0.22 0.28
+"""
+
+
+def make_startup(directory, last_outside=(80, 120)):
+    time = np.arange(0, 301) * 1e-6
+    ibias = np.full_like(time, 1e-6)
+    ibias[:last_outside[0] + 1] = 0.0
+    ibias[last_outside[0] // 2] = 1e-6
+    vcm = np.full_like(time, 0.25)
+    vcm[:last_outside[1] + 1] = 0.5
+    (directory / "startup.windows").write_text(WINDOWS)
+    write(directory / "startup.dat", {"time": time, "ibias_core": ibias, "vcm": vcm})
+    return ["startup.dat", "startup.windows"]
+
+
+def make_headroom(directory, worst="m1"):
+    m1 = [0.3, 0.3, 0.12 if worst == "m1" else 0.3, 0.3]
+    m2 = [-0.25, -0.14 if worst == "m2" else -0.25, -0.25, -0.25]
+    write(directory / "headroom.dat", {"v-sweep": [0, 1, 2, 3], "vds_m1": m1, "vdsat_m1": [0.05] * 4,
+                                       "vds_m2": m2, "vdsat_m2": [-0.1] * 4})
+    return ["headroom.dat"]
+
+
+MAKERS = {"core_dc": make_core_dc, "core_ac": make_core_ac, "core_thd": make_core_thd,
+          "mirror_loop": make_mirror_loop, "cmfb_loop": make_cmfb_loop, "demod": make_demod,
+          "offset": make_offset, "quad": make_quad, "startup": make_startup, "headroom": make_headroom}
+
+
+def extra_args(bench, directory):
+    return ["--windows", str(directory / "startup.windows")] if bench == "startup" else []
+
+
+# KNOWN ANSWERS
+
+def test_core_dc(tmp_path):
+    make_core_dc(tmp_path)
+    figures = passes("core_dc", tmp_path)
+    assert figures["k"] == pytest.approx(4.0, rel=1e-5)
+    assert figures["lin_err_pct"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["vos_fit_mv"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["k_pin"] == pytest.approx(4.0 / (0.9 * 0.95), rel=1e-5)
+    assert figures["k_rs0"] == pytest.approx(4.4, rel=1e-5)
+    assert figures["load_ratio"] == pytest.approx(4.0 / 4.4, rel=1e-5)
+
+
+def test_core_dc_negative_k(tmp_path):
+    make_core_dc(tmp_path, k=-4.0, vos=-2e-3, error=1.6e-3)
+    figures = passes("core_dc", tmp_path)
+    assert figures["k"] == pytest.approx(-4.0, rel=1e-5)
+    assert figures["vos_fit_mv"] == pytest.approx(-2.0, rel=1e-4)
+    assert figures["lin_err_pct"] == pytest.approx(1.0, rel=1e-4)
+
+
+def test_core_dc_needs_full_grid(tmp_path):
+    levels = np.linspace(-0.1, 0.1, 5)
+    vx, vy = (values.ravel() for values in np.meshgrid(levels, levels))
+    for file in ("core_dc.dat", "core_dc_rs0.dat"):
+        write(tmp_path / file, {"vx": vx, "vy": vy, "vout": 4 * vx * vy, "vxpin": vx, "vypin": vy})
+    fails("core_dc", tmp_path, message="+-200 mV")
+
+
+def test_core_ac_one_pole(tmp_path):
+    make_core_ac(tmp_path)
+    figures = passes("core_ac", tmp_path)
+    assert figures["bw_mhz"] == pytest.approx(7.0, rel=2e-3)
+    assert figures["peak_db"] == 0
+
+
+def test_core_ac_peaked(tmp_path):
+    q = 1.5
+    make_core_ac(tmp_path, second_order(4e6, q))
+    figures = passes("core_ac", tmp_path)
+    x = ((2 - 1 / q ** 2) + math.sqrt((2 - 1 / q ** 2) ** 2 + 4)) / 2
+    assert figures["bw_mhz"] == pytest.approx(4.0 * math.sqrt(x), rel=2e-3)
+    assert figures["peak_db"] == pytest.approx(20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q))), abs=0.01)
+
+
+def test_core_ac_never_falls(tmp_path):
+    make_core_ac(tmp_path, lambda frequency: 1 / (1 + 1j * frequency / 1e12))
+    fails("core_ac", tmp_path, message="never falls")
+
+
+@pytest.mark.parametrize("order", ["a_worse", "b_worse"])
+def test_mirror_loop(tmp_path, order):
+    loops = [(300, 1e5, 3e7), (300, 1e5, 1e8)]
+    if order == "b_worse":
+        loops.reverse()
+    make_loops(tmp_path, MIRROR, [loop_gain(*loop) for loop in loops])
+    figures = passes("mirror_loop", tmp_path)
+    answers = [loop_answer(*loop) for loop in loops]
+    assert figures["pm_a"] == pytest.approx(180 - answers[0][1], abs=0.1)
+    assert figures["pm_b"] == pytest.approx(180 - answers[1][1], abs=0.1)
+    unity, lag = answers[0] if order == "a_worse" else answers[1]
+    assert figures["pm_deg"] == pytest.approx(180 - lag, abs=0.1)
+    assert figures["pm_deg"] == min(figures["pm_a"], figures["pm_b"])
+    assert figures["fu_mhz"] == pytest.approx(unity / 1e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("order", ["1_worse", "2_worse"])
+def test_cmfb_loop(tmp_path, order):
+    loops = [(1000, 100, 2e5), (1000, 100, 1e6)]
+    if order == "2_worse":
+        loops.reverse()
+    make_loops(tmp_path, CMFB, [loop_gain(*loop) for loop in loops])
+    figures = passes("cmfb_loop", tmp_path)
+    worst = loops.index(min(loops, key=lambda loop: 180 - loop_answer(*loop)[1]))
+    unity, lag = loop_answer(*loops[worst])
+    assert worst == (0 if order == "1_worse" else 1)
+    assert figures[f"pm{worst + 1}"] == pytest.approx(180 - lag, abs=0.1)
+    assert figures["pm_deg"] == pytest.approx(180 - lag, abs=0.1)
+    assert figures["fu_khz"] == pytest.approx(unity / 1e3, rel=2e-3)
+
+
+@pytest.mark.parametrize("negated", [0, 1])
+def test_cmfb_positive_feedback(tmp_path, negated):
+    loops = [(1000, 100, 2e5), (1000, 100, 1e6)]
+    responses = [loop_gain(*loop) for loop in loops]
+    responses[negated] = loop_gain(-loops[negated][0], *loops[negated][1:])
+    make_loops(tmp_path, CMFB, responses)
+    figures = passes("cmfb_loop", tmp_path)
+    unity, lag = loop_answer(*loops[negated])
+    assert figures[f"pm{negated + 1}"] == pytest.approx(-lag, abs=0.1)
+    assert figures[f"pm{2 - negated}"] == pytest.approx(180 - loop_answer(*loops[1 - negated])[1], abs=0.1)
+    assert figures["pm_deg"] == pytest.approx(-lag, abs=0.1)
+    assert figures["pm_deg"] < 0
+    assert figures["fu_khz"] == pytest.approx(unity / 1e3, rel=2e-3)
+
+
+def test_loop_below_unity_at_low_frequency(tmp_path):
+    make_loops(tmp_path, MIRROR, [loop_gain(0.5, 1e5, 1e7), loop_gain(300, 1e5, 1e8)])
+    fails("mirror_loop", tmp_path, message="lowest frequency")
+
+
+def test_loop_without_crossing(tmp_path):
+    make_loops(tmp_path, MIRROR, [loop_gain(300, 1e5, 3e7), loop_gain(1e9, 1e5, 1e8)])
+    fails("mirror_loop", tmp_path, message="no unity-gain crossing")
+
+
+def test_core_thd(tmp_path):
+    make_core_thd(tmp_path)
+    assert passes("core_thd", tmp_path)["thd_pct"] == pytest.approx(THD_PCT, rel=1e-4)
+
+
+def test_core_thd_windows_last_periods(tmp_path):
+    make_core_thd(tmp_path, periods=10.5, start=4.9e-6)
+    assert passes("core_thd", tmp_path)["thd_pct"] == pytest.approx(THD_PCT, rel=1e-4)
+
+
+def test_demod(tmp_path):
+    make_demod(tmp_path)
+    figures = passes("demod", tmp_path)
+    assert figures["vout_mv"] == pytest.approx(80.0, rel=1e-5)
+    assert figures["residue_db"] == pytest.approx(60.0, abs=0.01)
+    assert figures["power_uw"] == pytest.approx(54.0, rel=1e-5)
+
+
+def test_demod_uneven_step(tmp_path):
+    steps = np.resize([15e-9, 25e-9], 10000)
+    make_demod(tmp_path, np.concatenate([[0], np.cumsum(steps)]))
+    figures = passes("demod", tmp_path)
+    assert figures["vout_mv"] == pytest.approx(80.0, rel=1e-4)
+    assert figures["residue_db"] == pytest.approx(60.0, abs=0.05)
+    assert figures["power_uw"] == pytest.approx(54.0, rel=1e-4)
+
+
+def test_demod_short_record(tmp_path):
+    make_demod(tmp_path, uniform_time(99e-6))
+    fails("demod", tmp_path, message="shorter than 100 us")
+
+
+def test_offset(tmp_path):
+    make_offset(tmp_path)
+    assert passes("offset", tmp_path)["vos_mv"] == pytest.approx(-4.2, rel=1e-6)
+
+
+def test_offset_one_row(tmp_path):
+    make_offset(tmp_path, [1e-3, 2e-3])
+    fails("offset", tmp_path, message="2 rows")
+
+
+def test_quad(tmp_path):
+    make_quad(tmp_path)
+    expected = (QUAD_MEANS["q"] - QUAD_MEANS["0"]) / (QUAD_MEANS["i"] - QUAD_MEANS["0"]) * 100
+    assert passes("quad", tmp_path)["quad_pct"] == pytest.approx(expected, rel=1e-5)
+
+
+@pytest.mark.parametrize("last_outside", [(80, 120), (150, 40)])
+def test_startup(tmp_path, last_outside):
+    make_startup(tmp_path, last_outside)
+    figures = passes("startup", tmp_path, "--windows", str(tmp_path / "startup.windows"))
+    assert figures["settle_ibias_core_us"] == pytest.approx(last_outside[0] + 1)
+    assert figures["settle_vcm_us"] == pytest.approx(last_outside[1] + 1)
+    assert figures["t_settle_us"] == pytest.approx(max(last_outside) + 1)
+
+
+def test_startup_always_inside(tmp_path):
+    make_startup(tmp_path)
+    (tmp_path / "startup.windows").write_text("ibias_core 0 2e-6\nvcm 0 1\n")
+    figures = passes("startup", tmp_path, "--windows", str(tmp_path / "startup.windows"))
+    assert figures == {"settle_ibias_core_us": 0, "settle_vcm_us": 0, "t_settle_us": 0}
+
+
+def test_startup_windows_relative_to_cwd(tmp_path):
+    make_startup(tmp_path)
+    result, figures = run("startup", tmp_path, "--windows", "startup.windows", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["t_settle_us"] == pytest.approx(121)
+
+
+@pytest.mark.parametrize("windows, message", [
+    ("ibias_core 0.8e-6 1.2e-6\nvcm 0.22 0.28\nvdd 1.5 2.0\n", "windows without a column: vdd"),
+    ("ibias_core 0.8e-6 1.2e-6\n", "columns without a window: vcm"),
+    ("ibias_core 0.8e-6 1.2e-6\nvcm 0.22\n", ":2: expected"),
+    ("ibias_core 0.8e-6 1.2e-6\nvcm 0.22 0.28x\n", ":2: expected"),
+    ("ibias_core 0.8e-6 1.2e-6\nvcm 0.28 0.22\n", "low above high"),
+    ("ibias_core 0.8e-6 1.2e-6\nvcm 0.22 0.24\n", "vcm = 0.25 is outside"),
+])
+def test_startup_bad_windows(tmp_path, windows, message):
+    make_startup(tmp_path)
+    (tmp_path / "startup.windows").write_text(windows)
+    fails("startup", tmp_path, "--windows", str(tmp_path / "startup.windows"), message=message)
+
+
+def test_startup_needs_windows(tmp_path):
+    make_startup(tmp_path)
+    fails("startup", tmp_path, message="--windows")
+
+
+@pytest.mark.parametrize("worst, row", [("m1", 3), ("m2", 2)])
+def test_headroom(tmp_path, worst, row):
+    make_headroom(tmp_path, worst)
+    result, figures = run("headroom", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["headroom_mv"] == pytest.approx(70.0 if worst == "m1" else 40.0, rel=1e-6)
+    assert f"worst {worst} in row {row}" in result.stderr
+
+
+def test_headroom_unpaired(tmp_path):
+    write(tmp_path / "headroom.dat", {"v-sweep": [0, 1, 2, 3], "vds_m1": [0.3] * 4, "vdsat_m1": [0.05] * 4,
+                                      "vds_m2": [0.3] * 4})
+    fails("headroom", tmp_path, message="m2")
+
+
+def test_headroom_four_rows(tmp_path):
+    write(tmp_path / "headroom.dat", {"v-sweep": [0], "vds_m1": [0.3], "vdsat_m1": [0.05]})
+    fails("headroom", tmp_path, message="expected 4")
+
+
+# RUN FOLDER
+
+def test_dir_from_signoff_dir(tmp_path):
+    make_offset(tmp_path)
+    result, figures = run("offset", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode == 0, result.stderr
+    assert figures["vos_mv"] == pytest.approx(-4.2)
+
+
+def test_dir_defaults_to_cwd(tmp_path):
+    make_offset(tmp_path)
+    result, figures = run("offset", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["vos_mv"] == pytest.approx(-4.2)
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("bench", MAKERS)
+def test_missing_file(tmp_path, bench):
+    for file in MAKERS[bench](tmp_path):
+        run_dir = tmp_path / file.replace(".", "_")
+        run_dir.mkdir()
+        for other in MAKERS[bench](run_dir):
+            if other == file:
+                (run_dir / other).unlink()
+        fails(bench, run_dir, *extra_args(bench, run_dir), message="no such file")
+
+
+@pytest.mark.parametrize("bench", MAKERS)
+def test_missing_column(tmp_path, bench):
+    for file in MAKERS[bench](tmp_path):
+        if file.endswith(".windows"):
+            continue
+        path = tmp_path / file
+        original = path.read_text()
+        header, rest = original.split("\n", 1)
+        path.write_text(header.replace(header.split()[-1], "renamed") + "\n" + rest)
+        fails(bench, tmp_path, *extra_args(bench, tmp_path))
+        path.write_text(original)
+
+
+@pytest.mark.parametrize("bench", MAKERS)
+@pytest.mark.parametrize("garble", ["field", "number", "nan"])
+def test_garbled_line(tmp_path, bench, garble):
+    for file in MAKERS[bench](tmp_path):
+        if file.endswith(".windows"):
+            continue
+        path = tmp_path / file
+        original = path.read_text()
+        lines = original.splitlines()
+        row = len(lines) // 2 if len(lines) > 2 else 1
+        fields = lines[row].split()
+        if garble == "field":
+            fields = fields[:-1]
+        else:
+            fields[-1] = "1.2.3e-4" if garble == "number" else "nan"
+        lines[row] = " ".join(fields)
+        path.write_text("\n".join(lines) + "\n")
+        fails(bench, tmp_path, *extra_args(bench, tmp_path), message=f"{file}:{row + 1}")
+        path.write_text(original)
+
+
+@pytest.mark.parametrize("name", ["no_header.dat", "complex.dat", "header_only.dat"])
+def test_hand_written_cases(tmp_path, name):
+    (tmp_path / "offset.dat").write_text((CASES / name).read_text())
+    fails("offset", tmp_path)

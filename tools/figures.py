@@ -1,0 +1,365 @@
+#!/usr/bin/env python3
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FULL_SCALE = 0.16  # V, differential output at 200 mV on both inputs
+REFERENCE = 100e3  # Hz
+RIPPLE = 2 * REFERENCE
+GRID_EDGE = 0.199  # V, the DC grid must reach +-200 mV
+SETTLED = 100e-6  # s, shortest channel record
+WINDOW_PERIODS = 10  # of the 200 kHz ripple, the last 50 us
+HEADROOM_ROWS = 4  # sign pairs of Vx, Vy
+
+
+def fail(message):
+    sys.exit(f"figures.py: {message}")
+
+
+def report(name, value):
+    if not math.isfinite(value):
+        fail(f"{name} is not a finite number ({value})")
+    print(f"{name} = {value:.6g}")
+
+
+# INPUT FILES
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read(path, *columns):
+    if not path.is_file():
+        fail(f"{path}: no such file")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if not lines:
+        fail(f"{path}: empty file")
+
+    _, names = lines[0]
+    if is_number(names[0]):
+        fail(f"{path}: no header row of vector names (set wr_vecnames)")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        fail(f"{path}: column {', '.join(repeated)} appears more than once "
+             "(a complex vector, or wrdata without wr_singlescale)")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        fail(f"{path}: no column {', '.join(missing)} (has {' '.join(names)})")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names) or not all(map(is_number, fields)):
+            fail(f"{path}:{number}: garbled line, expected {len(names)} numbers")
+        rows.append([float(field) for field in fields])
+    if not rows:
+        fail(f"{path}: no data rows")
+
+    data = np.array(rows)
+    bad = np.argwhere(~np.isfinite(data))
+    if bad.size:
+        row, column = bad[0]
+        fail(f"{path}:{lines[row + 1][0]}: {names[column]} is {data[row, column]}")
+    return dict(zip(names, data.T))
+
+
+def check_increasing(path, name, values, count=2):
+    if len(values) < count:
+        fail(f"{path}: {len(values)} rows, need at least {count}")
+    if np.any(np.diff(values) <= 0):
+        fail(f"{path}: {name} is not strictly increasing")
+
+
+# SIGNAL PROCESSING
+
+def last_periods(path, time, signals, frequency, periods, harmonics=1):
+    """Resample the last whole periods onto a uniform grid that excludes its end point."""
+    span = periods / frequency
+    if time[-1] - time[0] < span * (1 - 1e-9):
+        fail(f"{path}: record of {(time[-1] - time[0]) * 1e6:.6g} us is shorter than {span * 1e6:.6g} us")
+    count = round(span / np.median(np.diff(time)))
+    if count <= 2 * harmonics * periods:
+        fail(f"{path}: time step too coarse for {harmonics * frequency / 1e3:g} kHz")
+    grid = time[-1] - span + np.arange(count) * (span / count)
+    return grid, [np.interp(grid, time, signal) for signal in signals]
+
+
+def amplitude(time, signal, frequency):
+    return 2 * abs(np.mean(signal * np.exp(-2j * np.pi * frequency * time)))
+
+
+def fit_product(x, y, vout):
+    basis = np.column_stack([x * y, np.ones_like(x)])
+    solution, *_ = np.linalg.lstsq(basis, vout, rcond=None)
+    return solution[0], solution[1], vout - basis @ solution
+
+
+def crossing(y, level, index):
+    """Fraction of the way from sample index - 1 to index at which y meets level."""
+    return (level - y[index - 1]) / (y[index] - y[index - 1])
+
+
+# BENCHES
+
+def dc_grid(path):
+    table = read(path, "vx", "vy", "vout", "vxpin", "vypin")
+    levels = {}
+    for name in ("vx", "vy"):
+        levels[name] = np.unique(np.round(table[name], 6))
+        if len(levels[name]) < 3 or levels[name][0] > -GRID_EDGE or levels[name][-1] < GRID_EDGE:
+            fail(f"{path}: {name} does not sweep at least 3 levels over +-200 mV")
+    pairs = np.unique(np.round(np.column_stack([table["vx"], table["vy"]]), 6), axis=0)
+    if len(pairs) != len(levels["vx"]) * len(levels["vy"]):
+        fail(f"{path}: vx, vy do not form a full grid")
+    return table
+
+
+def core_dc(directory, args):
+    table = dc_grid(directory / "core_dc.dat")
+    k, vos, residual = fit_product(table["vx"], table["vy"], table["vout"])
+    k_pin, _, _ = fit_product(table["vxpin"], table["vypin"], table["vout"])
+    rs0 = dc_grid(directory / "core_dc_rs0.dat")
+    k_rs0, _, _ = fit_product(rs0["vx"], rs0["vy"], rs0["vout"])
+
+    report("k", k)
+    report("lin_err_pct", np.max(np.abs(residual)) / FULL_SCALE * 100)
+    report("vos_fit_mv", vos * 1e3)
+    report("k_pin", k_pin)
+    report("k_rs0", k_rs0)
+    report("load_ratio", k / k_rs0)
+
+
+def core_ac(directory, args):
+    path = directory / "core_ac.dat"
+    table = read(path, "frequency", "gain")
+    frequency, gain = table["frequency"], table["gain"]
+    check_increasing(path, "frequency", frequency)
+    if np.any(frequency <= 0) or np.any(gain <= 0):
+        fail(f"{path}: frequency and gain must be positive")
+
+    low = gain[0]
+    below = np.nonzero(gain <= low / math.sqrt(2))[0]
+    if not below.size:
+        fail(f"{path}: gain never falls 3 dB below its low-frequency value")
+    index = below[0]
+    log_f, gain_db = np.log10(frequency), 20 * np.log10(gain)
+    fraction = crossing(gain_db, 20 * math.log10(low / math.sqrt(2)), index)
+    bandwidth = 10 ** (log_f[index - 1] + fraction * (log_f[index] - log_f[index - 1]))
+
+    report("bw_mhz", bandwidth / 1e6)
+    report("peak_db", max(0.0, 20 * math.log10(gain.max() / low)))
+
+
+def core_thd(directory, args):
+    path = directory / "core_thd.dat"
+    table = read(path, "time", "vout")
+    time = table["time"]
+    check_increasing(path, "time", time)
+
+    periods = math.floor((time[-1] - time[0]) * REFERENCE * (1 + 1e-9))
+    if periods < 1:
+        fail(f"{path}: record shorter than one 100 kHz period")
+    grid, (vout,) = last_periods(path, time, [table["vout"]], REFERENCE, periods, harmonics=9)
+    amplitudes = np.array([amplitude(grid, vout, harmonic * REFERENCE) for harmonic in range(1, 10)])
+    if amplitudes[0] < 1e-6:
+        fail(f"{path}: no 100 kHz fundamental")
+
+    report("thd_pct", math.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0] * 100)
+
+
+def settled_window(path, table, columns):
+    """Last 50 us of a channel record, which must be at least 100 us long."""
+    time = table["time"]
+    check_increasing(path, "time", time)
+    if time[-1] - time[0] < SETTLED * (1 - 1e-9):
+        fail(f"{path}: record of {(time[-1] - time[0]) * 1e6:.6g} us is shorter than {SETTLED * 1e6:g} us")
+    return last_periods(path, time, [table[name] for name in columns], RIPPLE, WINDOW_PERIODS)
+
+
+def demod(directory, args):
+    path = directory / "demod.dat"
+    table = read(path, "time", "vout", "ivdd", "vdd")
+    table["power"] = table["ivdd"] * table["vdd"]
+    grid, (vout, power) = settled_window(path, table, ["vout", "power"])
+
+    report("vout_mv", np.mean(vout) * 1e3)
+    report("residue_db", 20 * math.log10(FULL_SCALE / amplitude(grid, vout, RIPPLE)))
+    report("power_uw", np.mean(power) * 1e6)
+
+
+def offset(directory, args):
+    path = directory / "offset.dat"
+    vout = read(path, "vout")["vout"]
+    if len(vout) != 1:
+        fail(f"{path}: {len(vout)} rows, expected one operating point")
+    report("vos_mv", vout[0] * 1e3)
+
+
+def quad(directory, args):
+    means = {}
+    for name in ("i", "q", "0"):
+        path = directory / f"quad_{name}.dat"
+        _, (vout,) = settled_window(path, read(path, "time", "vout"), ["vout"])
+        means[name] = np.mean(vout)
+    if means["i"] == means["0"]:
+        fail("in-phase and zero-input outputs are equal")
+    report("quad_pct", abs(means["q"] - means["0"]) / abs(means["i"] - means["0"]) * 100)
+
+
+def loop_margin(path):
+    """Phase margin and unity-gain frequency of one loop gain lg = -v(return)/v(forward)."""
+    table = read(path, "frequency", "lg_re", "lg_im")
+    frequency = table["frequency"]
+    check_increasing(path, "frequency", frequency)
+    if frequency[0] <= 0:
+        fail(f"{path}: frequency must be positive")
+    gain = table["lg_re"] + 1j * table["lg_im"]
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        fail(f"{path}: |lg| = {magnitude[0]:.4g} at the lowest frequency, no unity-gain crossing to measure")
+    if gain.real[0] == 0:
+        fail(f"{path}: lg is not real at the lowest frequency, feedback sign unknown")
+
+    # A positive-feedback loop starts near +-180 degrees, its phase is taken relative to that.
+    negative = gain.real[0] > 0
+    reference = 0.0 if negative else math.copysign(180.0, np.angle(gain[0]))
+    phase = np.degrees(np.unwrap(np.angle(gain))) - reference
+
+    below = np.nonzero(magnitude <= 1)[0]
+    if not below.size:
+        fail(f"{path}: |lg| never falls to 1, no unity-gain crossing")
+    index = below[0]
+    log_f = np.log10(frequency)
+    fraction = crossing(np.log10(magnitude), 0.0, index)
+    unity = 10 ** (log_f[index - 1] + fraction * (log_f[index] - log_f[index - 1]))
+    margin = 180 + phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    if negative:
+        return margin, unity
+
+    margin = -(180 - margin)
+    if margin >= 0:
+        fail(f"{path}: positive-feedback loop leads in phase at unity gain, no negative margin to print")
+    return margin, unity
+
+
+def loops(directory, files, names, unit, scale):
+    results = [loop_margin(directory / file) for file in files]
+    for name, (margin, _) in zip(names, results):
+        report(name, margin)
+    worst, unity = min(results)
+    report("pm_deg", worst)
+    report(f"fu_{unit}", unity / scale)
+
+
+def mirror_loop(directory, args):
+    loops(directory, ["mirror_loop_a.dat", "mirror_loop_b.dat"], ["pm_a", "pm_b"], "mhz", 1e6)
+
+
+def cmfb_loop(directory, args):
+    loops(directory, ["cmfb_loop1.dat", "cmfb_loop2.dat"], ["pm1", "pm2"], "khz", 1e3)
+
+
+def read_windows(path):
+    if not path.is_file():
+        fail(f"{path}: no such file")
+    windows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("#")[0].split()
+        if not fields:
+            continue
+        if (len(fields) != 3 or not re.fullmatch(r"\w+", fields[0])
+                or not all(map(is_number, fields[1:]))):
+            fail(f"{path}:{number}: expected 'name low high'")
+        name, low, high = fields[0], float(fields[1]), float(fields[2])
+        if not low <= high or name in windows:
+            fail(f"{path}:{number}: window {name} repeated or low above high")
+        windows[name] = (low, high)
+    if not windows:
+        fail(f"{path}: no windows")
+    return windows
+
+
+def startup(directory, args):
+    if args.windows is None:
+        fail("startup needs --windows FILE")
+    windows = read_windows(Path(args.windows))
+    path = directory / "startup.dat"
+    table = read(path, "time")
+    time = table.pop("time")
+    check_increasing(path, "time", time)
+    unwatched = [name for name in table if name not in windows]
+    missing = [name for name in windows if name not in table]
+    if unwatched or missing:
+        fail(f"{path}: columns without a window: {' '.join(unwatched) or '-'}, "
+             f"windows without a column: {' '.join(missing) or '-'}")
+
+    settle = {}
+    for name, values in table.items():
+        low, high = windows[name]
+        outside = np.nonzero((values < low) | (values > high))[0]
+        if outside.size and outside[-1] == len(time) - 1:
+            fail(f"{path}: {name} = {values[-1]:.6g} is outside [{low:g}, {high:g}] at the end of the record")
+        settle[name] = time[outside[-1] + 1] if outside.size else 0.0
+        report(f"settle_{name}_us", settle[name] * 1e6)
+    report("t_settle_us", max(settle.values()) * 1e6)
+
+
+def headroom(directory, args):
+    path = directory / "headroom.dat"
+    table = read(path)
+    scale, *columns = table
+    devices = {"vds": [], "vdsat": []}
+    for name in columns:
+        kind, _, device = name.partition("_")
+        if kind not in devices or not device:
+            fail(f"{path}: column {name} is neither vds_NAME nor vdsat_NAME")
+        devices[kind].append(device)
+    unpaired = sorted(set(devices["vds"]) ^ set(devices["vdsat"]))
+    if unpaired:
+        fail(f"{path}: vds_ and vdsat_ do not pair for {' '.join(unpaired)}")
+    if not devices["vds"]:
+        fail(f"{path}: no vds_NAME columns")
+    rows = len(table[scale])
+    if rows != HEADROOM_ROWS:
+        fail(f"{path}: {rows} rows, expected {HEADROOM_ROWS} sign pairs")
+
+    names = devices["vds"]
+    margin = np.column_stack([np.abs(table[f"vds_{name}"]) - np.abs(table[f"vdsat_{name}"]) for name in names])
+    row, column = np.unravel_index(np.argmin(margin), margin.shape)
+    vds, vdsat = table[f"vds_{names[column]}"][row], table[f"vdsat_{names[column]}"][row]
+    print(f"headroom: worst {names[column]} in row {row + 1} ({scale} = {table[scale][row]:g}), "
+          f"vds {vds * 1e3:.1f} mV, vdsat {vdsat * 1e3:.1f} mV", file=sys.stderr)
+    report("headroom_mv", margin[row, column] * 1e3)
+
+
+BENCHES = {bench.__name__: bench for bench in (
+    core_dc, core_ac, core_thd, mirror_loop, cmfb_loop, demod, offset, quad, startup, headroom)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Print the figures of one bench from its .dat files.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else the current directory)")
+    parser.add_argument("--windows", help="startup windows, 'name low high' per line")
+    args = parser.parse_args()
+
+    if args.windows is not None and args.bench != "startup":
+        fail("--windows applies to startup only")
+    directory = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
+    if not directory.is_dir():
+        fail(f"{directory}: no such directory")
+    BENCHES[args.bench](directory, args)
+
+
+if __name__ == "__main__":
+    main()
