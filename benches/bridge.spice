@@ -3,8 +3,8 @@
 .param vxdc=0 vydc=0 vxac=0 vyac=0 vxamp=0 vyamp=0 yphase=0
 
 * differential commands
-vx vx_in 0 dc {vxdc} ac {vxac} sin(0 {vxamp} {fref} 0 0 0)
-vy vy_in 0 dc {vydc} ac {vyac} sin(0 {vyamp} {fref} 0 0 {yphase})
+vx vx_in 0 dc {vxdc} ac {vxac} sin({vxdc} {vxamp} {fref} 0 0 0)
+vy vy_in 0 dc {vydc} ac {vyac} sin({vydc} {vyamp} {fref} 0 0 {yphase})
 
 * one source per wire about vicm
 vcm bridge_cm 0 {vicm}
