@@ -1,8 +1,8 @@
 * TRANSCONDUCTOR
 * Current into outp rises with inp - inn. G = 1/(R + 2/gm), about 0.3 uS.
 .subckt transconductor inp inn outp outn bias vdd vss
-xtail_p source_p bias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; weak inversion, 1600 um2 for about 0.35 % pair mismatch
-xtail_n source_n bias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xtail_p source_p bias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; weak inversion, 256 um2 for about 0.9 % pair mismatch; L=8 keeps the bias gates small enough to charge within the start-up window
+xtail_n source_n bias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xinput_p outn inp source_p source_p sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 ; weak inversion, Vsg near 0.9 V at ss, -20 C
 xinput_n outp inn source_n source_n sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
 xdegeneration source_p source_n vss sky130_fd_pr__res_xhigh_po w=1 l=1274 ; 2.7 MOhm, the input pair adds 2/gm
@@ -12,8 +12,8 @@ xdegeneration source_p source_n vss sky130_fd_pr__res_xhigh_po w=1 l=1274 ; 2.7 
 * Two pairs compare each sensed wire with the reference. The reference sides feed the
 * control diode, so a rising common mode raises the sink current.
 .subckt cmfb sensep sensen reference control bias vdd vss
-xtail_a tail_a bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; half a tail unit
-xtail_b tail_b bias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xtail_a tail_a bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; half a tail unit
+xtail_b tail_b bias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsense_a spill sensep tail_a tail_a sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, high-impedance sense
 xref_a control reference tail_a tail_a sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsense_b spill sensen tail_b tail_b sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -28,26 +28,26 @@ xdiode_spill spill spill vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.6
 .subckt biquad inp inn outp outn ibf vdd vss midp midn sense1p sense1n sense2p sense2n
 
 * BIAS
-xdiode ibf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=20 ad=69.6 as=69.6 pd=480.58 ps=480.58 ; three tail units, 0.475 uA
-xcopy_cm vcmf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; one tail unit
+xdiode ibf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=8 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; three tail units, 0.475 uA
+xcopy_cm vcmf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; one tail unit
 xres_cm vcmf vss vss sky130_fd_pr__res_xhigh_po w=1 l=708 ; 0.25 V at one tail current
-xcopy_sink ncasc ibf vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; one tail unit
+xcopy_sink ncasc ibf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; one tail unit
 xres_casc ncasc nbias vss sky130_fd_pr__res_xhigh_po w=1 l=355 ; sets about 0.1 V across the lower sinks
-xcasc_ref nbias ncasc xref vss sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; reference copy of a cascoded sink
-xsink_ref xref nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=20 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xcasc_ref nbias ncasc xref vss sky130_fd_pr__nfet_01v8 w=25.6 l=8 ad=7.42 as=7.42 pd=51.78 ps=51.78 ; reference copy of a cascoded sink
+xsink_ref xref nbias vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=8 ad=7.42 as=7.42 pd=51.78 ps=51.78
 
 * FIRST INTEGRATOR
 xgm1 inp inn midp midn ibf vdd vss transconductor
 xgm2 outn outp midp midn ibf vdd vss transconductor
-xsink1p low1p nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=20 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; 1.5 units, 1920 um2 for about 0.35 % pair mismatch
-xsink1n low1n nbias vss vss sky130_fd_pr__nfet_01v8 w=96 l=20 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xcasc1p midp ncasc low1p vss sky130_fd_pr__nfet_01v8 w=96 l=20 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; a bare sink's output conductance would cut the DC gain by 6 %
-xcasc1n midn ncasc low1n vss sky130_fd_pr__nfet_01v8 w=96 l=20 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xsink1p low1p nbias vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=8 ad=11.14 as=11.14 pd=77.38 ps=77.38 ; 1.5 units, 307 um2 for about 0.9 % pair mismatch
+xsink1n low1n nbias vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=8 ad=11.14 as=11.14 pd=77.38 ps=77.38
+xcasc1p midp ncasc low1p vss sky130_fd_pr__nfet_01v8 w=38.4 l=8 ad=11.14 as=11.14 pd=77.38 ps=77.38 ; a bare sink's output conductance would cut the DC gain by 6 %
+xcasc1n midn ncasc low1n vss sky130_fd_pr__nfet_01v8 w=38.4 l=8 ad=11.14 as=11.14 pd=77.38 ps=77.38
 xcmfb1 sense1p sense1n vcmf control1 ibf vdd vss cmfb
 xtrim1p lowtrim1p control1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; last half unit, a copy of the control diode
 xtrim1n lowtrim1n control1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcasctrim1p midp ncasc lowtrim1p vss sky130_fd_pr__nfet_01v8 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; same density as the sink cascodes
-xcasctrim1n midn ncasc lowtrim1n vss sky130_fd_pr__nfet_01v8 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcasctrim1p midp ncasc lowtrim1p vss sky130_fd_pr__nfet_01v8 w=12.8 l=8 ad=3.71 as=3.71 pd=26.18 ps=26.18 ; same density as the sink cascodes
+xcasctrim1n midn ncasc lowtrim1n vss sky130_fd_pr__nfet_01v8 w=12.8 l=8 ad=3.71 as=3.71 pd=26.18 ps=26.18
 xcap1 midp midn sky130_fd_pr__cap_mim_m3_1 w=107 l=107 ; 27 pF differential with the grounded pair
 xcap1p midp vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; grounded part sets the CMFB crossover
 xcap1n midn vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
@@ -56,8 +56,8 @@ xcap1n midn vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * The damping transconductor G4 is a resistor across the outputs, which carries no common-mode current.
 xgm3 midp midn outp outn ibf vdd vss transconductor
 xdamping outp outn vss sky130_fd_pr__res_xhigh_po w=1 l=3116 ; 2/G, so the middle nodes swing half the output
-xsink2p outp nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; half unit, a mismatch here only moves the middle nodes
-xsink2n outn nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=20 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xsink2p outp nbias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=8 ad=3.71 as=3.71 pd=26.18 ps=26.18 ; half unit, a mismatch here only moves the middle nodes
+xsink2n outn nbias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=8 ad=3.71 as=3.71 pd=26.18 ps=26.18
 xcmfb2 sense2p sense2n vcmf control2 ibf vdd vss cmfb
 xtrim2p outp control2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtrim2n outn control2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58

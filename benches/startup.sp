@@ -1,0 +1,39 @@
+startup: 10 us supply ramp, inputs at Vicm, ibias arriving 20 us after the ramp
+.include bridge.spice
+.include ../circuits/channel.spice
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+ibias vdd ibias dc 0 pwl(0 0 30u 0 31u 1u)
+xch xp xn yp yn outp outn ibias vdd 0 channel
+
+.control
+save @m.xch.xbias.xmcore.msky130_fd_pr__nfet_01v8[id] @m.xch.xbias.xmfilt_b.msky130_fd_pr__nfet_01v8[id]
+save @m.xch.xcore.xhalfa.xmlsp_src1.msky130_fd_pr__pfet_01v8[id] @m.xch.xcore.xhalfb.xmfol_snk1.msky130_fd_pr__nfet_01v8[id]
+save @m.xch.xfilt.xbiquad.xgm1.xtail_p.msky130_fd_pr__pfet_01v8[id]
+save xch.xcore.xa xch.xcore.xb xch.xcore.s xch.op xch.on outp outn
+save xch.xfilt.midp xch.xfilt.midn xch.xfilt.xbiquad.vcmf
+tran 100n 500u
+linearize
+
+* bias branch currents in uA
+let i_core = @m.xch.xbias.xmcore.msky130_fd_pr__nfet_01v8[id] * 1e6
+let i_filter = @m.xch.xbias.xmfilt_b.msky130_fd_pr__nfet_01v8[id] * 1e6
+let i_shift = @m.xch.xcore.xhalfa.xmlsp_src1.msky130_fd_pr__pfet_01v8[id] * 1e6
+let i_follower = @m.xch.xcore.xhalfb.xmfol_snk1.msky130_fd_pr__nfet_01v8[id] * 1e6
+let i_filter_tail = @m.xch.xfilt.xbiquad.xgm1.xtail_p.msky130_fd_pr__pfet_01v8[id] * 1e6
+
+* core nodes
+let x_a = v(xch.xcore.xa)
+let x_b = v(xch.xcore.xb)
+let s = v(xch.xcore.s)
+let core_cm = (v(xch.op) + v(xch.on)) / 2
+
+* filter common mode against its reference
+let mid_cm_error = (v(xch.xfilt.midp) + v(xch.xfilt.midn)) / 2 - v(xch.xfilt.xbiquad.vcmf)
+let out_cm_error = (v(outp) + v(outn)) / 2 - v(xch.xfilt.xbiquad.vcmf)
+
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat i_core i_filter i_shift i_follower i_filter_tail x_a x_b s core_cm mid_cm_error out_cm_error
+.endc
+.end
