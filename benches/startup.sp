@@ -12,6 +12,7 @@ save @m.xch.xcore.xhalfa.xmlsp_src1.msky130_fd_pr__pfet_01v8[id] @m.xch.xcore.xh
 save @m.xch.xfilt.xbiquad.xgm1.xtail_p.msky130_fd_pr__pfet_01v8[id]
 save xch.xcore.xa xch.xcore.xb xch.xcore.s xch.op xch.on outp outn
 save xch.xfilt.midp xch.xfilt.midn xch.xfilt.xbiquad.vcmf
+* A run that never settles reads the record's length, so the record outlasts the 300 us limit.
 tran 100n 500u
 linearize
 

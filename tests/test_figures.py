@@ -354,6 +354,14 @@ def test_startup(tmp_path, last_outside):
     assert figures["t_settle_us"] == pytest.approx(max(last_outside) + 1)
 
 
+@pytest.mark.parametrize("last_outside", [(300, 40), (40, 300)])
+def test_startup_never_settles(tmp_path, last_outside):
+    make_startup(tmp_path, last_outside)
+    figures = passes("startup", tmp_path, "--windows", str(tmp_path / "startup.windows"))
+    assert figures["t_settle_us"] == pytest.approx(300)
+    assert min(figures["settle_ibias_core_us"], figures["settle_vcm_us"]) == pytest.approx(41)
+
+
 def test_startup_always_inside(tmp_path):
     make_startup(tmp_path)
     (tmp_path / "startup.windows").write_text("ibias_core 0 2e-6\nvcm 0 1\n")
@@ -374,7 +382,6 @@ def test_startup_windows_relative_to_cwd(tmp_path):
     ("ibias_core 0.8e-6 1.2e-6\nvcm 0.22\n", ":2: expected"),
     ("ibias_core 0.8e-6 1.2e-6\nvcm 0.22 0.28x\n", ":2: expected"),
     ("ibias_core 0.8e-6 1.2e-6\nvcm 0.28 0.22\n", "low above high"),
-    ("ibias_core 0.8e-6 1.2e-6\nvcm 0.22 0.24\n", "vcm = 0.25 is outside"),
 ])
 def test_startup_bad_windows(tmp_path, windows, message):
     make_startup(tmp_path)

@@ -303,13 +303,18 @@ def startup(directory, args):
         fail(f"{path}: columns without a window: {' '.join(unwatched) or '-'}, "
              f"windows without a column: {' '.join(missing) or '-'}")
 
+    # A signal still outside at the end has not settled within the record, and is given the
+    # record's length, which the deck keeps above the start-up limit.
     settle = {}
     for name, values in table.items():
         low, high = windows[name]
         outside = np.nonzero((values < low) | (values > high))[0]
         if outside.size and outside[-1] == len(time) - 1:
-            fail(f"{path}: {name} = {values[-1]:.6g} is outside [{low:g}, {high:g}] at the end of the record")
-        settle[name] = time[outside[-1] + 1] if outside.size else 0.0
+            print(f"startup: {name} = {values[-1]:.6g} is outside [{low:g}, {high:g}] at the end of the record, "
+                  f"not settled", file=sys.stderr)
+            settle[name] = time[-1]
+        else:
+            settle[name] = time[outside[-1] + 1] if outside.size else 0.0
         report(f"settle_{name}_us", settle[name] * 1e6)
     report("t_settle_us", max(settle.values()) * 1e6)
 
