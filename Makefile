@@ -40,7 +40,6 @@ crossings:
 	signoff sim build/crossings/crossings.toml core_dc core_ac mirror_loop cmfb_loop headroom \
 		-j $(JOBS) --corner tt_res_low,tt_res_high,ss_res_low,ff_res_high,ff_hot_low_supply \
 		| tee runs/crossings.log
-	cp build/signoff/crossings/spec/table.md runs/crossings.md
 
 # offset with mismatch in one block alone, same seeds as the offset row
 offset-split:
