@@ -29,7 +29,7 @@ cinject2n forward2n drive2 1
 vdrive2 drive2 0 dc 0 ac 1
 
 * DC SERVOS
-* Each servo holds one section's common mode at its vcmf through its control diode, only below
+* Each servo holds one section's common mode at its reference through its control diode, only below
 * 1e-13 Hz. A loop of the wrong sign then sits on its balanced point and is measured, rather
 * than latching to a rail where its gain is gone. The servo's sign is set by the sinks, not
 * by the CMFB sense, so it is the same for both signs of the loop.
@@ -39,9 +39,9 @@ rfilter error slow 1t
 cfilter slow 0 1
 gservo 0 control slow 0 1m
 .ends servo
-xservo1a mid1p mid1n x1.vcmf x1.control1 servo
+xservo1a mid1p mid1n x1.vcmf_mid x1.control1 servo
 xservo1b out1p out1n x1.vcmf x1.control2 servo
-xservo2a mid2p mid2n x2.vcmf x2.control1 servo
+xservo2a mid2p mid2n x2.vcmf_mid x2.control1 servo
 xservo2b out2p out2n x2.vcmf x2.control2 servo
 
 * CLOSED FILTER

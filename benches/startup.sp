@@ -11,7 +11,7 @@ save @m.xch.xbias.xmcore.msky130_fd_pr__nfet_01v8[id] @m.xch.xbias.xmfilt_b.msky
 save @m.xch.xcore.xhalfa.xmlsp_src1.msky130_fd_pr__pfet_01v8[id] @m.xch.xcore.xhalfb.xmfol_snk1.msky130_fd_pr__nfet_01v8[id]
 save @m.xch.xfilt.xbiquad.xgm1.xtail_p.msky130_fd_pr__pfet_01v8[id]
 save xch.xcore.xa xch.xcore.xb xch.xcore.s xch.op xch.on outp outn
-save xch.xfilt.midp xch.xfilt.midn xch.xfilt.xbiquad.vcmf
+save xch.xfilt.midp xch.xfilt.midn xch.xfilt.xbiquad.vcmf xch.xfilt.xbiquad.vcmf_mid
 * A run that never settles reads the record's length, so the record outlasts the 300 us limit.
 tran 100n 500u
 linearize
@@ -30,7 +30,7 @@ let s = v(xch.xcore.s)
 let core_cm = (v(xch.op) + v(xch.on)) / 2
 
 * filter common mode against its reference
-let mid_cm_error = (v(xch.xfilt.midp) + v(xch.xfilt.midn)) / 2 - v(xch.xfilt.xbiquad.vcmf)
+let mid_cm_error = (v(xch.xfilt.midp) + v(xch.xfilt.midn)) / 2 - v(xch.xfilt.xbiquad.vcmf_mid)
 let out_cm_error = (v(outp) + v(outn)) / 2 - v(xch.xfilt.xbiquad.vcmf)
 
 set wr_singlescale

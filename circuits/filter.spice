@@ -29,10 +29,11 @@ xdiode_spill spill spill vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.6
 
 * BIAS
 xdiode ibf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=8 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; three tail units, 0.475 uA
-xcopy_cm vcmf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; one tail unit
+xcopy_cm vcmf_mid ibf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; one tail unit
+xres_mid vcmf_mid vcmf vss sky130_fd_pr__res_xhigh_po w=1 l=170 ; middle nodes 60 mV higher, they carry stacked sinks
 xres_cm vcmf vss vss sky130_fd_pr__res_xhigh_po w=1 l=708 ; 0.25 V at one tail current
 xcopy_sink ncasc ibf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; one tail unit
-xres_casc ncasc nbias vss sky130_fd_pr__res_xhigh_po w=1 l=355 ; sets about 0.1 V across the lower sinks
+xres_casc ncasc nbias vss sky130_fd_pr__res_xhigh_po w=1 l=460 ; shares the middle node between the lower sinks and their cascodes
 xcasc_ref nbias ncasc xref vss sky130_fd_pr__nfet_01v8 w=25.6 l=8 ad=7.42 as=7.42 pd=51.78 ps=51.78 ; reference copy of a cascoded sink
 xsink_ref xref nbias vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=8 ad=7.42 as=7.42 pd=51.78 ps=51.78
 
@@ -43,7 +44,7 @@ xsink1p low1p nbias vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=8 ad=11.14 as=11.14
 xsink1n low1n nbias vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=8 ad=11.14 as=11.14 pd=77.38 ps=77.38
 xcasc1p midp ncasc low1p vss sky130_fd_pr__nfet_01v8 w=38.4 l=8 ad=11.14 as=11.14 pd=77.38 ps=77.38 ; a bare sink's output conductance would cut the DC gain by 6 %
 xcasc1n midn ncasc low1n vss sky130_fd_pr__nfet_01v8 w=38.4 l=8 ad=11.14 as=11.14 pd=77.38 ps=77.38
-xcmfb1 sense1p sense1n vcmf control1 ibf vdd vss cmfb
+xcmfb1 sense1p sense1n vcmf_mid control1 ibf vdd vss cmfb
 xtrim1p lowtrim1p control1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; last half unit, a copy of the control diode
 xtrim1n lowtrim1n control1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcasctrim1p midp ncasc lowtrim1p vss sky130_fd_pr__nfet_01v8 w=12.8 l=8 ad=3.71 as=3.71 pd=26.18 ps=26.18 ; same density as the sink cascodes
