@@ -1,59 +1,57 @@
 mirror_loop: loop gain of the level-shifted mirror loop in each core half
 .include bridge.spice
-.include ../circuits/sumnet.spice
-.include ../circuits/mult_core.spice
-.include ../circuits/filter.spice
-.include ../circuits/bias.spice
+.include ../circuits/channel.spice
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 1u
-xsum xp xn yp yn sp sn dp dn 0 sumnet
-xbias ibias ibc ibf vdd 0 bias
-xfilt op on outp outn ibf vdd 0 filter
+xch xp xn yp yn outp outn ibias vdd 0 channel
 
-* CORE, AS IN MULT_CORE
-* Each half's loop is opened at its follower gate. The follower's gate
-* capacitance leaves node x with the break, which is a few fF against the
-* 0.3 pF compensation.
-xcbias ibc nbias vctl vdd 0 core_bias
-xhalfa sp sn s xa xfa op rep ibc nbias vdd 0 core_half
-xhalfb dp dn s xb xfb on rep ibc nbias vdd 0 core_half
-xvcra s vctl 0 core_vcr
-xvcrb s vctl 0 core_vcr
-xload op on rep ibc 0 vdd core_load
-cw_s s 0 20f
-cw_rep rep 0 10f
-cw_xa xa 0 5f
-cw_xb xb 0 5f
-cw_op op 0 15f
-cw_on on 0 15f
-
-* LOOP BREAKS
-* closed at DC, open at every frequency of the run
-lbreaka xa xfa 1g
-lbreakb xb xfb 1g
-cinjecta xfa injecta 1
-cinjectb xfb injectb 1
-vinjecta injecta 0 dc 0 ac 1
-vinjectb injectb 0 dc 0 ac 0
+* LOOP INJECTION
+* Each loop is opened at the route resistor from x to the follower gate, with the other half's
+* loop left closed. A current pair across the resistor is a voltage source in series with it,
+* and a current into the gate side is the current injection, so both halves of the double
+* injection need no cut in mult_core.
+ivoltagea xch.xcore.xa xch.xcore.xfa dc 0 ac 0
+icurrenta 0 xch.xcore.xfa dc 0 ac 0
+ivoltageb xch.xcore.xb xch.xcore.xfb dc 0 ac 0
+icurrentb 0 xch.xcore.xfb dc 0 ac 0
 
 .control
-save xa xfa xb xfb
+save xch.xcore.xa xch.xcore.xfa xch.xcore.xb xch.xcore.xfb
 set wr_singlescale
 set wr_vecnames
 
+* HALF A
+alter ivoltagea ac = 1
 ac dec 20 1k 10g
-let lg = -v(xa) / v(xfa)
-let lg_re = real(lg)
-let lg_im = imag(lg)
-wrdata mirror_loop_a.dat lg_re lg_im
+let tv = -v(xch.xcore.xa) / v(xch.xcore.xfa)
+let route = real(v(xch.xcore.xfa)[0] - v(xch.xcore.xa)[0])
+alter ivoltagea ac = 0
+alter icurrenta ac = 1
+ac dec 20 1k 10g
+let wire = (v(xch.xcore.xa) - v(xch.xcore.xfa)) / ac1.route
+let ti = -wire / (1 + wire)
+let tv_re = real(ac1.tv)
+let tv_im = imag(ac1.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata mirror_loop_a.dat tv_re tv_im ti_re ti_im
+alter icurrenta ac = 0
 
-alter vinjecta ac = 0
-alter vinjectb ac = 1
+* HALF B
+alter ivoltageb ac = 1
 ac dec 20 1k 10g
-let lg = -v(xb) / v(xfb)
-let lg_re = real(lg)
-let lg_im = imag(lg)
-wrdata mirror_loop_b.dat lg_re lg_im
+let tv = -v(xch.xcore.xb) / v(xch.xcore.xfb)
+let route = real(v(xch.xcore.xfb)[0] - v(xch.xcore.xb)[0])
+alter ivoltageb ac = 0
+alter icurrentb ac = 1
+ac dec 20 1k 10g
+let wire = (v(xch.xcore.xb) - v(xch.xcore.xfb)) / ac3.route
+let ti = -wire / (1 + wire)
+let tv_re = real(ac3.tv)
+let tv_im = imag(ac3.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata mirror_loop_b.dat tv_re tv_im ti_re ti_im
 .endc
 .end

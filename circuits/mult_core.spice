@@ -78,11 +78,10 @@ cw_vgt vgt vss 10f
 .ends core_load
 
 * CORE
-* x and xf of a half are one net here, the mirror loop bench opens it between them
 .subckt mult_core sp sn dp dn op on ibc vdd vss
 xbias ibc nbias vctl vdd vss core_bias
-xhalfa sp sn s xa xa op rep ibc nbias vdd vss core_half
-xhalfb dp dn s xb xb on rep ibc nbias vdd vss core_half
+xhalfa sp sn s xa xfa op rep ibc nbias vdd vss core_half
+xhalfb dp dn s xb xfb on rep ibc nbias vdd vss core_half
 xvcra s vctl vss core_vcr
 xvcrb s vctl vss core_vcr
 xload op on rep ibc vss vdd core_load
@@ -92,4 +91,9 @@ cw_s s vss 20f
 cw_rep rep vss 10f
 cw_xa xa vss 5f
 cw_xb xb vss 5f
+
+* The route from each squarer drain to its follower gate is kept as its own resistor, so the
+* mirror loop bench can open the loop there.
+rw_xa xa xfa 50
+rw_xb xb xfb 50
 .ends mult_core

@@ -105,8 +105,27 @@ MIRROR = ["mirror_loop_a.dat", "mirror_loop_b.dat"]
 CMFB = ["cmfb_loop1.dat", "cmfb_loop2.dat"]
 
 
+def split(frequency):
+    """Source over load impedance at the injection point, a gate capacitance against a node."""
+    return 0.05 + 1j * frequency / 2e7
+
+
+def make_double_injection(directory, loops, start=10.0):
+    """Voltage and current injection ratios of known loop gains T: tv = (T+1)(1+a) - 1 and
+    ti = (T+1)(1+1/a) - 1 for a source-to-load impedance ratio a."""
+    frequency = np.logspace(math.log10(start), 10, int(40 * (10 - math.log10(start))) + 1)
+    ratio = split(frequency)
+    for file, loop in zip(MIRROR, loops):
+        gain = loop(frequency)
+        voltage = (gain + 1) * (1 + ratio) - 1
+        current = (gain + 1) * (1 + 1 / ratio) - 1
+        write(directory / file, {"frequency": frequency, "tv_re": voltage.real, "tv_im": voltage.imag,
+                                 "ti_re": current.real, "ti_im": current.imag})
+    return list(MIRROR)
+
+
 def make_mirror_loop(directory):
-    return make_loops(directory, MIRROR, [loop_gain(300, 1e5, 3e7), loop_gain(300, 1e5, 1e8)])
+    return make_double_injection(directory, [loop_gain(300, 1e5, 3e7), loop_gain(300, 1e5, 1e8)])
 
 
 def make_cmfb_loop(directory):
@@ -246,7 +265,7 @@ def test_mirror_loop(tmp_path, order):
     loops = [(300, 1e5, 3e7), (300, 1e5, 1e8)]
     if order == "b_worse":
         loops.reverse()
-    make_loops(tmp_path, MIRROR, [loop_gain(*loop) for loop in loops])
+    make_double_injection(tmp_path, [loop_gain(*loop) for loop in loops])
     figures = passes("mirror_loop", tmp_path)
     answers = [loop_answer(*loop) for loop in loops]
     assert figures["pm_a"] == pytest.approx(180 - answers[0][1], abs=0.1)
@@ -287,13 +306,29 @@ def test_cmfb_positive_feedback(tmp_path, negated):
     assert figures["fu_khz"] == pytest.approx(unity / 1e3, rel=2e-3)
 
 
+def test_mirror_loop_broken_loop_format_fails(tmp_path):
+    make_double_injection(tmp_path, [loop_gain(300, 1e5, 3e7), loop_gain(300, 1e5, 3e7)])
+    for file in MIRROR:
+        table = np.genfromtxt(tmp_path / file, names=True)
+        write(tmp_path / file, {"frequency": table["frequency"], "lg_re": table["tv_re"],
+                                "lg_im": table["tv_im"]})
+    fails("mirror_loop", tmp_path, message="no column tv_re")
+
+
+def test_mirror_loop_missing_current_injection(tmp_path):
+    make_mirror_loop(tmp_path)
+    table = np.genfromtxt(tmp_path / MIRROR[1], names=True)
+    write(tmp_path / MIRROR[1], {name: table[name] for name in ("frequency", "tv_re", "tv_im")})
+    fails("mirror_loop", tmp_path, message="no column ti_re")
+
+
 def test_loop_below_unity_at_low_frequency(tmp_path):
-    make_loops(tmp_path, MIRROR, [loop_gain(0.5, 1e5, 1e7), loop_gain(300, 1e5, 1e8)])
-    fails("mirror_loop", tmp_path, message="lowest frequency")
+    make_loops(tmp_path, CMFB, [loop_gain(0.5, 100, 1e6), loop_gain(1000, 100, 1e6)])
+    fails("cmfb_loop", tmp_path, message="lowest frequency")
 
 
 def test_loop_without_crossing(tmp_path):
-    make_loops(tmp_path, MIRROR, [loop_gain(300, 1e5, 3e7), loop_gain(1e9, 1e5, 1e8)])
+    make_double_injection(tmp_path, [loop_gain(300, 1e5, 3e7), loop_gain(1e9, 1e5, 1e8)])
     fails("mirror_loop", tmp_path, message="no unity-gain crossing")
 
 

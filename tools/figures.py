@@ -216,14 +216,29 @@ def quad(directory, args):
     report("quad_pct", abs(means["q"] - means["0"]) / abs(means["i"] - means["0"]) * 100)
 
 
-def loop_margin(path):
-    """Phase margin and unity-gain frequency of one loop gain lg = -v(return)/v(forward)."""
+def read_loop(path):
+    """Loop gain lg = -v(return)/v(forward) from one broken loop."""
     table = read(path, "frequency", "lg_re", "lg_im")
-    frequency = table["frequency"]
+    return table["frequency"], table["lg_re"] + 1j * table["lg_im"]
+
+
+def read_double_injection(path):
+    """Loop gain from the voltage and current injection ratios at one point of a closed loop."""
+    table = read(path, "frequency", "tv_re", "tv_im", "ti_re", "ti_im")
+    voltage = table["tv_re"] + 1j * table["tv_im"]
+    current = table["ti_re"] + 1j * table["ti_im"]
+    denominator = voltage + current + 2
+    if np.any(denominator == 0):
+        fail(f"{path}: tv + ti + 2 is zero, the injections do not define a loop gain")
+    return table["frequency"], (voltage * current - 1) / denominator
+
+
+def loop_margin(path, reader=read_loop):
+    """Phase margin and unity-gain frequency of one loop gain."""
+    frequency, gain = reader(path)
     check_increasing(path, "frequency", frequency)
     if frequency[0] <= 0:
         fail(f"{path}: frequency must be positive")
-    gain = table["lg_re"] + 1j * table["lg_im"]
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         fail(f"{path}: |lg| = {magnitude[0]:.4g} at the lowest frequency, no unity-gain crossing to measure")
@@ -252,8 +267,8 @@ def loop_margin(path):
     return margin, unity
 
 
-def loops(directory, files, names, unit, scale):
-    results = [loop_margin(directory / file) for file in files]
+def loops(directory, files, names, unit, scale, reader=read_loop):
+    results = [loop_margin(directory / file, reader) for file in files]
     for name, (margin, _) in zip(names, results):
         report(name, margin)
     worst, unity = min(results)
@@ -262,7 +277,8 @@ def loops(directory, files, names, unit, scale):
 
 
 def mirror_loop(directory, args):
-    loops(directory, ["mirror_loop_a.dat", "mirror_loop_b.dat"], ["pm_a", "pm_b"], "mhz", 1e6)
+    loops(directory, ["mirror_loop_a.dat", "mirror_loop_b.dat"], ["pm_a", "pm_b"], "mhz", 1e6,
+          read_double_injection)
 
 
 def cmfb_loop(directory, args):
