@@ -12,7 +12,29 @@ Each failure below was met while the first-cut channel was brought up on the sch
 
 - Seen in mirror_loop at tt, with peaking in core_ac.
 - Cause: the strong-inversion NMOS follower from X put its pole close to the pole at X.
-- Fix: a weak-inversion follower, and a series resistor in the compensation at X for a zero near crossover. The margin is now 64 to 75 degrees over the four corners.
+- Fix: a weak-inversion follower, and a series resistor in the compensation at X for a zero near crossover.
+
+## Mirror loop margin overstated by the loop break (open)
+
+- Seen when mirror_loop was moved onto the whole channel. The first bench cut each half's loop at the follower gate, drove the gate from an ideal source and held the other half's gate at AC ground. It read 64 to 75 degrees.
+- Cause: the cut dropped the follower gate's load on X, and the other half's loop was open. The follower gate is not a negligible load on X near crossover, so the voltage ratio alone is wrong there.
+- Fix of the measurement: mult_core keeps the route from X to the follower gate as a 50 Ohm resistor, and the bench injects across it on the closed channel, a voltage (as a current pair across the resistor) and then a current, and combines the two ratios. It reads 49.7 to 63.0 degrees over the four corners, under the 60 degree project goal at tt, ss_cold and ff_cold.
+- Attempts on the circuit, mirror_loop and core_ac at the four corners on the schematic (signoff sim):
+  1. Compensation resistor 160 squares instead of 108: 42.3 to 53.7 degrees.
+  2. Compensation resistor 60 squares: 45.4 to 58.8 degrees, core peaking up to 0.8 dB.
+  3. Compensation capacitor 12 um x 12 um instead of 10 um x 10 um: 61.7 to 74.7 degrees, but 4.43 MHz at ss_hot against the 5 MHz bandwidth limit.
+  4. Follower at 3 uA instead of 2 uA: 51.5 to 65.3 degrees and 5.17 MHz at ss_hot, for 3.6 uW more at tt.
+  5. Follower at 3 uA and capacitor 11 um x 11 um: 54.7 to 70.8 degrees, 4.55 MHz at ss_hot.
+- Still open. The follower drives about 200 um^2 of mirror gate, and that pole sits near the crossover. Each attempt that reached 60 degrees also lowered the core bandwidth below its limit, so the loop itself has to change (a smaller mirror gate area, or more follower current with the compensation retuned).
+
+## Linearity at low resistors (open)
+
+- Seen in make crossings: lin_err_pct is 3.04 % of FS at tt and 3.63 % at ss, 1.62 V, 85 C, both with low resistors, against the 3 % limit. The locked corners read 0.78 % to 1.88 %.
+- Cause: vctl is a weak-inversion diode plus a res_high_po drop at a fixed current, so it falls with the resistor corner. The VCRs then lift S, the squarers lose Vov, and the output compresses at the largest inputs.
+- Attempts, core_dc and demod on the schematic (signoff sim at the four locked corners, at tt and at ss, 1.62 V, 85 C with low resistors, at ff with high resistors and at ff, 1.62 V, 85 C):
+  1. vctl resistor 1400 squares instead of 1200, and R_b 1075 squares instead of 960 to keep k: 0.29 % to 2.65 % of FS everywhere and 6.05 MHz at ss_hot, but the power at tt rose from 50.4 uW to 57.6 uW, and to 60.5 uW at ss_cold, 66.8 uW at ff_cold and 90 uW at ff with high resistors.
+  2. A second weak-inversion diode in series with a 400-square resistor: k reached 6.2 and lin_err_pct 13.5 % at ff_cold, because both diodes rise at -20 C.
+- Still open. The squarer current follows vctl, so a bias that holds the squarer current against the resistor corner is needed, rather than a larger drop.
 
 ## Bench offset ignored in the transient
 
@@ -49,3 +71,16 @@ Each failure below was met while the first-cut channel was brought up on the sch
 - Seen in startup: t_settle_us was 299 to 352 us over the four corners, against the 300 us limit.
 - Cause: the filter's bias devices were L = 20 um, about 20000 um^2 of gate in all, charged from the 0.475 uA filter reference. The filter CM was the last to settle.
 - Fix: every L = 20 um filter device became L = 8 um at the same W/L. t_settle_us is now 95 to 107 us. The pair areas fell to about 300 um^2, and the offset sigma at tt moved from 6.09 mV to 6.30 mV (offset run on the schematic, 30 samples), still within the 10 mV limit.
+
+## First integrator sinks short of headroom
+
+- Seen in headroom at ff_cold: 38.4 mV against the 50 mV project goal, in the cascoded sinks under the middle nodes.
+- Cause: the middle nodes sit at vcmf, which is a current times a res_xhigh_po resistor and so falls to 0.21 V with low resistors. Two stacked sinks and the signal swing left about 166 mV, and the cascode reference gave the lower sinks only about 0.1 V.
+- Fix: the first section's CMFB reference is a tap 170 squares above vcmf, so the middle nodes sit about 60 mV higher, and the cascode resistor went from 355 to 460 squares to share the room. The least headroom is now 64.7 mV at ff_cold, and 51.5 mV in the crossings (ss, 1.62 V, 85 C, low resistors). The PMOS tails, which then see a higher gate, still keep over 360 mV.
+
+## CMFB fault not caught at ss_cold
+
+- Seen in the faults check: with the sense swapped, the cmfb_loop bench latched to the rail at ss_cold and printed no figure, and the start-up bench printed none either, so neither row went from pass to fail.
+- Cause: the loop bench relied on node sets to find the balanced point, and gmin stepping pulled the wrong-sign loop to a rail. The start-up measurement failed outright for a signal that never entered its window.
+- Fix: the loop bench holds each section's common mode at its reference with a servo that acts only below 1e-13 Hz, whose sign comes from the sinks and not from the sense, so both loop signs are measured at the balanced point. A start-up that has not settled reads the record's length (500 us). The faults check now holds both entries.
+
