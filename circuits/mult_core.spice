@@ -12,17 +12,21 @@ xmvcr s vctl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=12 ad=0.23 as=0.23 pd=2.18 
 * level shifters, squarer pair, level-shifted mirror with its follower
 .subckt core_half inp inn s x xf out rep vbp vbn vdd vss
 
-* level shift, 1.5 uA each
+* level shift, 2.5 uA each, whose pole into the squarer gate sets most of the core bandwidth
 * WL 64 um2 for the half-to-half gate shift, wide for a low Vsg at 1.62 V
 * body on source keeps the gain near 1
 xmlsp vss inp gp gp sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmlsn vss inn gn gn sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmlsp_src1 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; three 0.5 uA units
+xmlsp_src1 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; five 0.5 uA units
 xmlsp_src2 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmlsp_src3 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsp_src4 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsp_src5 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmlsn_src1 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmlsn_src2 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmlsn_src3 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsn_src4 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsn_src5 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * squarer pair, sources on the shared node
 * Vov about 0.14 V at 1 uA; WL 66 um2
@@ -32,7 +36,7 @@ xmsqn x gn s vss sky130_fd_pr__nfet_01v8 w=5.5 l=12 ad=1.6 as=1.6 pd=11.58 ps=11
 * level-shifted mirror
 * The follower lifts x by its Vgs above the mirror gate, so the squarer
 * drains stay in saturation at 1.62 V.
-xmmin x g vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; unit WL 49 um2, W/L 1 keeps the gate off the follower sinks' floor
+xmmin x g vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=5.5 ad=1.6 as=1.6 pd=11.58 ps=11.58 ; unit WL 30 um2, small enough to keep the follower pole above the loop crossover, W/L 1 keeps the gate off the follower sinks' floor
 xmfol vdd xf g vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion for gm, the second pole of the loop
 xmfol_snk1 g vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four 0.5 uA units
 xmfol_snk2 g vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,9 +46,9 @@ xrcomp x ncomp vss sky130_fd_pr__res_high_po w=0.35 l=108 ; zero near the follow
 xccomp ncomp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; dominant pole of the mirror loop
 
 * mirror outputs, m = 2
-xmmout1 out g vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmmout2 out g vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmmrep rep g vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=14 ad=1.02 as=1.02 pd=7.58 ps=7.58 ; quarter unit to the cm replica
+xmmout1 out g vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=5.5 ad=1.6 as=1.6 pd=11.58 ps=11.58
+xmmout2 out g vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=5.5 ad=1.6 as=1.6 pd=11.58 ps=11.58
+xmmrep rep g vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=11 ad=0.8 as=0.8 pd=6.08 ps=6.08 ; quarter unit to the cm replica
 .ends core_half
 
 * BIAS

@@ -24,23 +24,23 @@ Each figure comes from the schematic (no layout is drawn yet), from `signoff run
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| k (1/V) | 2.8 to 5.2 | 3.96 | 4.24 | 3.74 | 4.15 | met |
-| linearity (% FS) | at most 3 | 1.68 | 0.78 | 1.88 | 1.81 | met |
-| bandwidth (MHz) | at least 5, ss_hot | | | 5.70 | | met |
-| core peaking (dB) | at most 1 | 0.10 | 0.10 | 0.08 | 0.15 | met |
-| demodulated output (mV) | 56 to 104 | 78.8 | 84.5 | 74.5 | 82.7 | met |
-| residue (dB below FS) | at least 50 | 70.3 | 73.3 | 74.7 | 65.7 | met |
-| power (uW) | at most 60, tt | 50.4 | | | | met |
-| offset sigma (mV) | at most 10, tt, 30 samples | 6.84 | | | | met |
+| k (1/V) | 2.8 to 5.2 | 3.90 | 4.21 | 3.73 | 4.08 | met |
+| linearity (% FS) | at most 3 | 1.67 | 0.81 | 1.82 | 1.85 | met |
+| bandwidth (MHz) | at least 5, ss_hot |  |  | 5.63 |  | met |
+| core peaking (dB) | at most 1 | 0.03 | 0.04 | 0.03 | 0.02 | met |
+| demodulated output (mV) | 56 to 104 | 77.7 | 83.8 | 74.3 | 81.1 | met |
+| residue (dB below FS) | at least 50 | 70.4 | 73.4 | 74.7 | 65.9 | met |
+| power (uW) | at most 60, tt | 57.5 |  |  |  | met |
+| offset sigma (mV) | at most 10, tt, 30 samples | 6.84 |  |  |  | met |
 | CMFB phase margin (deg) | at least 45 | 79.8 | 81.3 | 80.1 | 79.9 | met |
-| start-up (us) | at most 300 | 95.1 | 94.3 | 88.5 | 100.8 | met |
+| start-up (us) | at most 300 | 95.1 | 94.4 | 88.4 | 100.9 | met |
 | model (% FS) | at most 3 | | | | | not built |
-| THD (%), stretch | at most 1, tt | 0.66 | | | | met |
-| quadrature (%), stretch | at most 2 | 0.036 | 0.039 | 0.042 | 0.032 | met |
-| headroom (mV), project | at least 50 | 81.8 | 105.3 | 88.1 | 64.7 | met |
-| mirror loop phase margin (deg), project | at least 60 | 55.8 | 55.1 | 63.0 | 49.7 | missed at three corners |
+| THD (%), stretch | at most 1, tt | 0.67 |  |  |  | met |
+| quadrature (%), stretch | at most 2 | 0.035 | 0.039 | 0.041 | 0.032 | met |
+| headroom (mV), project | at least 50 | 81.8 | 105.3 | 88.1 | 65.8 | met |
+| mirror loop phase margin (deg), project | at least 60 | 68.1 | 62.8 | 75.4 | 62.7 | met |
 
-What is still missing or unmet is listed in signoff/pending, which CI prints. The outside-CI runs (make crossings, make offset-split) keep their logs in runs/.
+What is still missing or unmet is listed in signoff/pending, which CI prints. The outside-CI runs (make crossings, make offset-split) keep their logs in runs/. The crossings miss the linearity limit with low resistors (3.02 % at tt, 3.59 % at ss, 1.62 V, 85 C) and the mirror loop goal at ff with high resistors (50.1 degrees), and both are on the pending list.
 
 ## Ports
 
@@ -52,7 +52,7 @@ What is still missing or unmet is listed in signoff/pending, which CI prints. Th
 | ibias | in | 1 uA into the pin | bias reference |
 | vdd, vss | supply | 1.62 V to 1.98 V | |
 
-k is defined through the bench bridge, with 10 kOhm of source per x wire and 1 kOhm per y wire. The sumnet then keeps about 0.90 of the pin gain, and core_dc also prints k at the pins (k_pin, 4.40 at tt) and with no source resistance (k_rs0).
+k is defined through the bench bridge, with 10 kOhm of source per x wire and 1 kOhm per y wire. The sumnet then keeps about 0.90 of the pin gain, and core_dc also prints k at the pins (k_pin, 4.35 at tt) and with no source resistance (k_rs0).
 
 ## Use
 
