@@ -73,7 +73,7 @@ below held for the plan as it stood, and the table gives the fix and the run tha
      - The crossings run each block's shortest bench at ss, 1.62 V, 85 C with low resistors, at ff with
        high resistors, and at ff, 1.62 V, 85 C.
      - make crossings (5.27 MHz at ss, 1.62 V, 85 C with low resistors against 5.63 MHz with
-       high resistors)
+       high resistors, both on the schematic)
    * - C2
      - k through the bench source carries its R/(R+Rs) loading, so a model given that k is 5.5% of FS
        off for a source driving the pins directly.

@@ -5,6 +5,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
+import headroom_deck  # noqa: E402
 import split_mismatch  # noqa: E402
 
 
@@ -76,3 +77,8 @@ def test_split_keeps_the_named_block(tmp_path):
 def test_split_fails_on_missing_block(tmp_path):
     result = run("tools/split_mismatch.py", "--keep", "filter", "--source", str(tmp_path), "--out", str(tmp_path / "out"))
     assert result.returncode != 0 and "missing" in result.stderr
+
+
+# HEADROOM DECK
+def test_headroom_deck_matches_its_generator():
+    assert (ROOT / "benches" / "headroom.sp").read_text() == headroom_deck.deck()

@@ -71,13 +71,13 @@ Each failure below was met while the first-cut channel was brought up on the sch
 
 - Seen in startup: t_settle_us was 299 to 352 us over the four corners, against the 300 us limit.
 - Cause: the filter's bias devices were L = 20 um, about 20000 um^2 of gate in all, charged from the 0.475 uA filter reference. The filter CM was the last to settle.
-- Fix: every L = 20 um filter device became L = 8 um at the same W/L. t_settle_us is now 95 to 107 us. The pair areas fell to about 300 um^2, and the offset sigma at tt moved from 6.09 mV to 6.30 mV (offset run on the schematic, 30 samples), still within the 10 mV limit.
+- Fix: every L = 20 um filter device became L = 8 um at the same W/L. t_settle_us fell to 95 to 107 us (signoff sim of startup at the four corners, schematic), and is 88.4 to 100.9 us in the present signoff run. The pair areas fell to about 300 um^2, and the offset sigma at tt moved from 6.09 mV to 6.30 mV (signoff sim of offset, 30 samples, schematic), still within the 10 mV limit.
 
 ## First integrator sinks short of headroom
 
 - Seen in headroom at ff_cold: 38.4 mV against the 50 mV project goal, in the cascoded sinks under the middle nodes.
 - Cause: the middle nodes sit at vcmf, which is a current times a res_xhigh_po resistor and so falls to 0.21 V with low resistors. Two stacked sinks and the signal swing left about 166 mV, and the cascode reference gave the lower sinks only about 0.1 V.
-- Fix: the first section's CMFB reference is a tap 170 squares above vcmf, so the middle nodes sit about 60 mV higher, and the cascode resistor went from 355 to 460 squares to share the room. The least headroom is now 64.7 mV at ff_cold, and 51.5 mV in the crossings (ss, 1.62 V, 85 C, low resistors). The PMOS tails, which then see a higher gate, still keep over 360 mV.
+- Fix: the first section's CMFB reference is a tap 170 squares above vcmf, so the middle nodes sit about 60 mV higher, and the cascode resistor went from 355 to 460 squares to share the room. The least headroom is now 65.8 mV at ff_cold (signoff run, schematic), and 51.5 mV in the crossings at ss, 1.62 V, 85 C with low resistors (make crossings, schematic). The PMOS tails, which then see a higher gate, still keep over 360 mV (headroom bench, schematic).
 
 ## CMFB fault not caught at ss_cold
 
