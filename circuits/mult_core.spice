@@ -10,7 +10,7 @@ xmvcr s vctl vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=12 ad=0.23 as=0.23 pd=2.18 
 
 * ONE HALF
 * level shifters, squarer pair, level-shifted mirror with its follower
-.subckt core_half inp inn s x xf out rep vbp vbn vdd vss
+.subckt core_half inp inn s x xf g gp gn out rep vbp vbn vdd vss
 
 * level shift, 2.5 uA each, whose pole into the squarer gate sets most of the core bandwidth
 * WL 64 um2 for the half-to-half gate shift, wide for a low Vsg at 1.62 V
@@ -84,8 +84,8 @@ cw_vgt vgt vss 10f
 * CORE
 .subckt mult_core sp sn dp dn op on ibc vdd vss
 xbias ibc nbias vctl vdd vss core_bias
-xhalfa sp sn s xa xfa op rep ibc nbias vdd vss core_half
-xhalfb dp dn s xb xfb on rep ibc nbias vdd vss core_half
+xhalfa sp sn s xa xfa ga gpa gna op rep ibc nbias vdd vss core_half
+xhalfb dp dn s xb xfb gb gpb gnb on rep ibc nbias vdd vss core_half
 xvcra s vctl vss core_vcr
 xvcrb s vctl vss core_vcr
 xload op on rep ibc vss vdd core_load
