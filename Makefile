@@ -7,13 +7,20 @@ JOBS ?= $(shell nproc)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff crossings offset-split clean
+# A failing run must not hide behind tee.
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+# Every run takes the blocks of signoff/onadem.toml, drawn ones by their layout key, or of
+# signoff/schematic.toml for the benches that read device internals.
+SIM_CONFIG := $(PYTHON) tools/sim_config.py
+
+.PHONY: sim test unit schematic signoff crossings offset-split linearity-resistor-loads clean
 
 # WHOLE CHANNEL AT ONE POINT
 sim:
 	@mkdir -p build/sim
-	$(PYTHON) tools/sim_config.py --corner sim:$(CORNER):$(VDD):$(TEMP):$(RES) \
-		--bench demod --out build/sim/sim.toml
+	$(SIM_CONFIG) --corner sim:$(CORNER):$(VDD):$(TEMP):$(RES) --bench demod --out build/sim/sim.toml
 	signoff sim build/sim/sim.toml demod --corner sim
 
 # OWN TESTS, THEN SIGN-OFF
@@ -22,29 +29,43 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# blocks of signoff/schematic.toml, with the loops' route resistors and the wire-load estimates
+schematic:
+	$(PYTHON) tools/loop_route.py --source circuits --out build/schematic
+
+signoff: schematic
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
 	done
 
 # RUNS OUTSIDE CI, RESULTS KEPT IN runs/
-crossings:
+CROSSINGS := tt_res_low:tt:1.8:27:low tt_res_high:tt:1.8:27:high ss_res_low:ss:1.62:85:low \
+	ff_res_high:ff:1.98:-20:high ff_hot_low_supply:ff:1.62:85
+
+# Locked corners off 27 C with the filter's res_xhigh_po lengths scaled by 1 + tc (T - 27).
+TEMPERATURE_CORNERS := ss_cold_tc:ss:1.62:-20:high ss_hot_tc:ss:1.62:85:high ff_cold_tc:ff:1.98:-20:low
+
+crossings: schematic
 	@mkdir -p build/crossings runs
-	$(PYTHON) tools/sim_config.py \
-		--corner tt_res_low:tt:1.8:27:low --corner tt_res_high:tt:1.8:27:high \
-		--corner ss_res_low:ss:1.62:85:low --corner ff_res_high:ff:1.98:-20:high \
-		--corner ff_hot_low_supply:ff:1.62:85 \
-		--bench core_dc --bench core_ac --bench mirror_loop --bench cmfb_loop --bench headroom \
+	$(SIM_CONFIG) $(CROSSINGS:%=--corner %) --bench core_dc --bench core_ac --bench cmfb_loop \
 		--out build/crossings/crossings.toml
-	signoff sim build/crossings/crossings.toml core_dc core_ac mirror_loop cmfb_loop headroom \
-		-j $(JOBS) --corner tt_res_low,tt_res_high,ss_res_low,ff_res_high,ff_hot_low_supply \
-		| tee runs/crossings.log
+	$(SIM_CONFIG) --config signoff/schematic.toml $(CROSSINGS:%=--corner %) \
+		--bench mirror_loop --bench servo_loop --bench headroom --out build/crossings/crossings_schematic.toml
+	$(SIM_CONFIG) --filter-tc $(TEMPERATURE_CORNERS:%=--corner %) --bench demod --bench cmfb_loop \
+		--out build/crossings/crossings_tc.toml
+	$(SIM_CONFIG) --config signoff/schematic.toml --filter-tc $(TEMPERATURE_CORNERS:%=--corner %) \
+		--bench headroom --out build/crossings/crossings_tc_schematic.toml
+	{ signoff sim build/crossings/crossings.toml core_dc core_ac cmfb_loop -j $(JOBS) && \
+	  signoff sim build/crossings/crossings_schematic.toml mirror_loop servo_loop headroom -j $(JOBS) && \
+	  signoff sim build/crossings/crossings_tc.toml demod cmfb_loop -j $(JOBS) && \
+	  signoff sim build/crossings/crossings_tc_schematic.toml headroom -j $(JOBS); } | tee runs/crossings.log
 
 # offset with mismatch in one block alone, same seeds as the offset row
 offset-split:
 	@mkdir -p build/split runs
 	@for keep in mult_core filter; do \
+		echo "offset-split: every block from its schematic, with mismatch in $$keep alone"; \
 		$(PYTHON) tools/split_mismatch.py --keep $$keep --out build/split/$$keep || exit 1; \
 		printf '%s\n' 'include = "signoff/onadem.limits.toml"' "name = \"split_$$keep\"" '[library]' \
 			'cells = ["sumnet", "mult_core", "filter", "bias"]' \
@@ -54,6 +75,27 @@ offset-split:
 			> build/split/$$keep.toml; \
 		signoff sim build/split/$$keep.toml offset --corner tt -j $(JOBS) | tee runs/offset_$$keep.log; \
 	done
+
+# Linearity grid with res_high_po loads in place of the triode pair, against the same grid with
+# the triode pair, both on the schematic. Each corner's resistor length gives the incremental
+# resistance of a triode load at zero input (1/gds of xmtp from an operating point, 78.0, 65.7,
+# 94.6 and 65.3 kOhm at tt, ss_cold, ss_hot and ff_cold), scaled from a 0.35 um x 80 um
+# res_high_po run at the same corner (80.6, 86.9, 91.7 and 69.6 kOhm).
+CIRCUITS ?= circuits
+LOAD_CORNERS := tt:tt:1.8:27:typical:triode_load_length=77.5 \
+	ss_cold:ss:1.62:-20:high:triode_load_length=60.5 \
+	ss_hot:ss:1.62:85:high:triode_load_length=82.6 \
+	ff_cold:ff:1.98:-20:low:triode_load_length=75.1
+
+linearity-resistor-loads:
+	@mkdir -p build/resistor_loads runs
+	$(PYTHON) tools/resistor_loads.py --length 77.5 --source $(CIRCUITS) --out build/resistor_loads/circuits
+	$(SIM_CONFIG) --schematic '$(CIRCUITS)/{cell}.spice' $(LOAD_CORNERS:%=--corner %) --bench core_dc \
+		--out build/resistor_loads/triode_loads.toml
+	$(SIM_CONFIG) --schematic 'build/resistor_loads/circuits/{cell}.spice' $(LOAD_CORNERS:%=--corner %) \
+		--bench core_dc --out build/resistor_loads/resistor_loads.toml
+	{ signoff sim build/resistor_loads/triode_loads.toml core_dc -j $(JOBS) && \
+	  signoff sim build/resistor_loads/resistor_loads.toml core_dc -j $(JOBS); } | tee runs/linearity_resistor_loads.log
 
 clean:
 	rm -rf build

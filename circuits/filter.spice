@@ -1,3 +1,8 @@
+* RESISTOR TEMPERATURE SCALE
+* ngspice drops the temperature coefficient of res_xhigh_po, so runs outside CI scale
+* every length here by 1 + tc (T - 27) through a corner parameter. It stays 1 in CI.
+.param filter_res_scale=1
+
 * TRANSCONDUCTOR
 * Current into outp rises with inp - inn. G = 1/(R + 2/gm), about 0.3 uS.
 .subckt transconductor inp inn outp outn bias vdd vss
@@ -5,7 +10,7 @@ xtail_p source_p bias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 p
 xtail_n source_n bias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xinput_p outn inp source_p source_p sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 ; weak inversion, Vsg near 0.9 V at ss, -20 C
 xinput_n outp inn source_n source_n sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
-xdegeneration source_p source_n vss sky130_fd_pr__res_xhigh_po w=1 l=1274 ; 2.7 MOhm, the input pair adds 2/gm
+xdegeneration source_p source_n vss sky130_fd_pr__res_xhigh_po w=1 l={1274*filter_res_scale} ; 2.7 MOhm, the input pair adds 2/gm
 .ends transconductor
 
 * COMMON-MODE FEEDBACK AMPLIFIER
@@ -30,10 +35,10 @@ xdiode_spill spill spill vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.6
 * BIAS
 xdiode ibf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=8 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; three tail units, 0.475 uA
 xcopy_cm vcmf_mid ibf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; one tail unit
-xres_mid vcmf_mid vcmf vss sky130_fd_pr__res_xhigh_po w=1 l=170 ; middle nodes 60 mV higher, they carry stacked sinks
-xres_cm vcmf vss vss sky130_fd_pr__res_xhigh_po w=1 l=708 ; 0.25 V at one tail current
+xres_mid vcmf_mid vcmf vss sky130_fd_pr__res_xhigh_po w=1 l={170*filter_res_scale} ; middle nodes 60 mV higher, they carry stacked sinks
+xres_cm vcmf vss vss sky130_fd_pr__res_xhigh_po w=1 l={708*filter_res_scale} ; 0.25 V at one tail current
 xcopy_sink ncasc ibf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; one tail unit
-xres_casc ncasc nbias vss sky130_fd_pr__res_xhigh_po w=1 l=460 ; shares the middle node between the lower sinks and their cascodes
+xres_casc ncasc nbias vss sky130_fd_pr__res_xhigh_po w=1 l={460*filter_res_scale} ; shares the middle node between the lower sinks and their cascodes
 xcasc_ref nbias ncasc xref vss sky130_fd_pr__nfet_01v8 w=25.6 l=8 ad=7.42 as=7.42 pd=51.78 ps=51.78 ; reference copy of a cascoded sink
 xsink_ref xref nbias vss vss sky130_fd_pr__nfet_01v8 w=25.6 l=8 ad=7.42 as=7.42 pd=51.78 ps=51.78
 
@@ -56,7 +61,7 @@ xcap1n midn vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 * SECOND INTEGRATOR
 * The damping transconductor G4 is a resistor across the outputs, which carries no common-mode current.
 xgm3 midp midn outp outn ibf vdd vss transconductor
-xdamping outp outn vss sky130_fd_pr__res_xhigh_po w=1 l=3116 ; 2/G, so the middle nodes swing half the output
+xdamping outp outn vss sky130_fd_pr__res_xhigh_po w=1 l={3116*filter_res_scale} ; 2/G, so the middle nodes swing half the output
 xsink2p outp nbias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=8 ad=3.71 as=3.71 pd=26.18 ps=26.18 ; half unit, a mismatch here only moves the middle nodes
 xsink2n outn nbias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=8 ad=3.71 as=3.71 pd=26.18 ps=26.18
 xcmfb2 sense2p sense2n vcmf control2 ibf vdd vss cmfb

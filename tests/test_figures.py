@@ -103,6 +103,7 @@ def make_loops(directory, files, loops, start=10.0):
 
 MIRROR = ["mirror_loop_a.dat", "mirror_loop_b.dat"]
 CMFB = ["cmfb_loop1.dat", "cmfb_loop2.dat"]
+SERVO = ["servo_loop.dat"]
 
 
 def split(frequency):
@@ -110,22 +111,26 @@ def split(frequency):
     return 0.05 + 1j * frequency / 2e7
 
 
-def make_double_injection(directory, loops, start=10.0):
+def make_double_injection(directory, loops, start=10.0, files=MIRROR):
     """Voltage and current injection ratios of known loop gains T: tv = (T+1)(1+a) - 1 and
     ti = (T+1)(1+1/a) - 1 for a source-to-load impedance ratio a."""
     frequency = np.logspace(math.log10(start), 10, int(40 * (10 - math.log10(start))) + 1)
     ratio = split(frequency)
-    for file, loop in zip(MIRROR, loops):
+    for file, loop in zip(files, loops):
         gain = loop(frequency)
         voltage = (gain + 1) * (1 + ratio) - 1
         current = (gain + 1) * (1 + 1 / ratio) - 1
         write(directory / file, {"frequency": frequency, "tv_re": voltage.real, "tv_im": voltage.imag,
                                  "ti_re": current.real, "ti_im": current.imag})
-    return list(MIRROR)
+    return list(files)
 
 
 def make_mirror_loop(directory):
     return make_double_injection(directory, [loop_gain(300, 1e5, 3e7), loop_gain(300, 1e5, 1e8)])
+
+
+def make_servo_loop(directory):
+    return make_double_injection(directory, [loop_gain(500, 2e3, 1e7)], files=SERVO)
 
 
 def make_cmfb_loop(directory):
@@ -202,7 +207,7 @@ def make_headroom(directory, worst="m1"):
 
 
 MAKERS = {"core_dc": make_core_dc, "core_ac": make_core_ac, "core_thd": make_core_thd,
-          "mirror_loop": make_mirror_loop, "cmfb_loop": make_cmfb_loop, "demod": make_demod,
+          "mirror_loop": make_mirror_loop, "servo_loop": make_servo_loop, "cmfb_loop": make_cmfb_loop, "demod": make_demod,
           "offset": make_offset, "quad": make_quad, "startup": make_startup, "headroom": make_headroom}
 
 
@@ -274,6 +279,28 @@ def test_mirror_loop(tmp_path, order):
     assert figures["pm_deg"] == pytest.approx(180 - lag, abs=0.1)
     assert figures["pm_deg"] == min(figures["pm_a"], figures["pm_b"])
     assert figures["fu_mhz"] == pytest.approx(unity / 1e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("loop", [(500, 2e3, 1e7), (2000, 1e3, 3e6)])
+def test_servo_loop(tmp_path, loop):
+    make_double_injection(tmp_path, [loop_gain(*loop)], files=SERVO)
+    figures = passes("servo_loop", tmp_path)
+    unity, lag = loop_answer(*loop)
+    assert figures["pm_deg"] == pytest.approx(180 - lag, abs=0.1)
+    assert figures["fu_mhz"] == pytest.approx(unity / 1e6, rel=2e-3)
+
+
+def test_servo_loop_positive_feedback(tmp_path):
+    make_double_injection(tmp_path, [loop_gain(-500, 2e3, 1e7)], files=SERVO)
+    figures = passes("servo_loop", tmp_path)
+    assert figures["pm_deg"] == pytest.approx(-loop_answer(500, 2e3, 1e7)[1], abs=0.1)
+
+
+def test_servo_loop_needs_both_injections(tmp_path):
+    make_servo_loop(tmp_path)
+    table = np.genfromtxt(tmp_path / SERVO[0], names=True)
+    write(tmp_path / SERVO[0], {name: table[name] for name in ("frequency", "tv_re", "tv_im")})
+    fails("servo_loop", tmp_path, message="no column ti_re")
 
 
 @pytest.mark.parametrize("order", ["1_worse", "2_worse"])

@@ -6,7 +6,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
 import headroom_deck  # noqa: E402
+import loop_route  # noqa: E402
+import pytest  # noqa: E402
+import resistor_loads  # noqa: E402
+import sim_config  # noqa: E402
 import split_mismatch  # noqa: E402
+import tomllib  # noqa: E402
 
 
 def run(*args):
@@ -43,6 +48,248 @@ def test_sim_config_rejects_garbled_corner(tmp_path):
     result = run("tools/sim_config.py", "--corner", "sim:tt:1.8", "--bench", "demod",
                  "--out", str(tmp_path / "sim.toml"))
     assert result.returncode == 2 and "NAME:PROCESS:VDD:TEMP" in result.stderr
+
+
+PROJECT = """\
+include = "signoff/onadem.limits.toml"
+[library]
+cells = ["sumnet", "mult_core", "filter"]
+schematic = "circuits/{cell}.spice"
+bench = "demod"
+reason = "analog"
+[[cell]]
+name = "mult_core"
+layout = "build/gds/mult_core.gds"
+parasitics = "c"
+[[bench]]
+name = "demod"
+deck = "benches/demod.sp"
+post = "python3 tools/figures.py demod"
+[[bench]]
+name = "startup"
+deck = "benches/startup.sp"
+post = "python3 tools/figures.py startup --windows benches/startup.windows"
+"""
+
+
+def project(tmp_path, text=PROJECT):
+    path = tmp_path / "project.toml"
+    path.write_text(text)
+    return str(path)
+
+
+def test_sim_config_takes_blocks_and_layout_from_the_project(tmp_path):
+    out = tmp_path / "sim.toml"
+    result = run("tools/sim_config.py", "--config", project(tmp_path), "--corner", "c:tt:1.8:27",
+                 "--bench", "startup", "--name", "mine", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    config = tomllib.loads(out.read_text())
+    assert config["name"] == "mine"
+    assert config["library"]["cells"] == ["sumnet", "mult_core", "filter"]
+    assert config["cell"] == [{"name": "mult_core", "layout": "build/gds/mult_core.gds", "parasitics": "c"}]
+    assert config["bench"] == [{"name": "startup", "deck": "benches/startup.sp",
+                                "post": "python3 tools/figures.py startup --windows benches/startup.windows"}]
+    assert "include" not in config
+    assert "mult_core from the extraction of build/gds/mult_core.gds" in result.stdout
+    assert "sumnet, filter from the schematic" in result.stdout
+
+
+def test_sim_config_says_when_nothing_is_drawn(tmp_path):
+    out = tmp_path / "sim.toml"
+    result = run("tools/sim_config.py", "--corner", "c:tt:1.8:27", "--bench", "demod", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert "no block comes from an extraction" in result.stdout
+    assert tomllib.loads(out.read_text())["name"] == "sim"
+
+
+def test_sim_config_schematic_override_drops_layout(tmp_path):
+    out = tmp_path / "sim.toml"
+    result = run("tools/sim_config.py", "--config", project(tmp_path), "--schematic", "build/x/{cell}.spice",
+                 "--corner", "c:tt:1.8:27", "--bench", "demod", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    config = tomllib.loads(out.read_text())
+    assert config["library"]["schematic"] == "build/x/{cell}.spice"
+    assert "cell" not in config and "layout" not in out.read_text()
+    assert "no block comes from an extraction" in result.stdout
+
+
+@pytest.mark.parametrize("temp, scale", [(-20, 1.0691), (85, 0.9147), (27, 1.0)])
+def test_filter_scale_follows_the_resistor_tc(temp, scale):
+    assert sim_config.filter_scale(temp) == pytest.approx(scale, abs=1e-4)
+    corner = sim_config.parse_corner(f"c:ss:1.62:{temp}:high", filter_tc=True)
+    assert corner["params"] == {"filter_res_scale": pytest.approx(scale, abs=1e-4)}
+    assert corner["res"] == "high"
+
+
+def test_corner_parameters_and_explicit_scale():
+    corner = sim_config.parse_corner("c:tt:1.8:-20:triode_load_length=60.5:filter_res_scale=1.2", filter_tc=True)
+    assert "res" not in corner
+    assert corner["params"] == {"triode_load_length": 60.5, "filter_res_scale": 1.2}
+    assert "params" not in sim_config.parse_corner("c:tt:1.8:-20")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("c:tt:1.8:27:low:length", "not KEY=NUMBER"),
+    ("c:tt:1.8:27:length=long", "not KEY=NUMBER"),
+    ("c:tt:hot:27", "not a number"),
+    ("c-1:tt:1.8:27", "plain word"),
+])
+def test_corner_garbled(text, message):
+    with pytest.raises(ValueError, match=message):
+        sim_config.parse_corner(text)
+
+
+def test_sim_config_rejects_unknown_bench(tmp_path):
+    out = tmp_path / "sim.toml"
+    result = run("tools/sim_config.py", "--config", project(tmp_path), "--corner", "c:tt:1.8:27",
+                 "--bench", "core_dc", "--out", str(out))
+    assert result.returncode == 2 and "bench core_dc is not in the configuration" in result.stderr
+    assert not out.exists()
+
+
+def test_sim_config_rejects_missing_or_broken_config(tmp_path):
+    for text in (None, "[library\n", "[[bench]]\nname = 'demod'\n"):
+        path = tmp_path / "broken.toml"
+        if text is not None:
+            path.write_text(text)
+        result = run("tools/sim_config.py", "--config", str(path), "--corner", "c:tt:1.8:27",
+                     "--bench", "demod", "--out", str(tmp_path / "sim.toml"))
+        assert result.returncode == 2 and "broken.toml" in result.stderr
+
+
+def test_sim_config_reads_the_project_configurations():
+    for name, benches in (("onadem", ("demod", "startup")), ("schematic", ("headroom", "mirror_loop"))):
+        config = sim_config.read_config(ROOT / "signoff" / f"{name}.toml")
+        assert set(benches) <= {bench["name"] for bench in config["bench"]}
+    assert sim_config.read_config(ROOT / "signoff" / "schematic.toml")["library"]["schematic"] == \
+        "build/schematic/{cell}.spice"
+
+
+# LOOP ROUTE
+JOINED = """\
+.subckt core_half inp inn s x xf g gp gn out rep vbp vbn vdd vss
+.ends core_half
+.subckt mult_core sp sn dp dn op on ibc vdd vss
+xbias ibc nbias vctl gcm s vfs vdd vss core_bias
+xhalfa sp sn s xa xa ga gpa gna op rep ibc nbias vdd vss core_half ; half A
+xhalfb dp dn s xb xb gb gpb gnb on rep ibc nbias vdd vss core_half
+xvcra s vctl vfs vss core_vcr
+xvcrb s vctl vfs vss core_vcr
+xload op on rep vgt ibc vss vdd core_load
+.ends mult_core
+"""
+
+
+def test_loop_route_splits_joined_halves():
+    lines = loop_route.route(JOINED).splitlines()
+    half_a = "xhalfa sp sn s xa xfa ga gpa gna op rep ibc nbias vdd vss core_half ; half A"
+    assert half_a in lines
+    assert "xhalfb dp dn s xb xfb gb gpb gnb on rep ibc nbias vdd vss core_half" in lines
+    assert lines.index("rw_xa xa xfa 50") == lines.index(half_a) + 1
+    assert lines.index("rw_xb xb xfb 50") < lines.index(".ends mult_core")
+
+
+def test_loop_route_opens_the_servo_at_the_vcr_gates():
+    lines = loop_route.route(JOINED).splitlines()
+    assert "xvcra s vctl_gate vfs vss core_vcr" in lines
+    assert "xvcrb s vctl_gate vfs vss core_vcr" in lines
+    assert "rw_vctl vctl vctl_gate 50" in lines
+    assert "xbias ibc nbias vctl gcm s vfs vdd vss core_bias" in lines
+
+
+def test_loop_route_adds_every_wire_load_once():
+    lines = loop_route.route(JOINED).splitlines()
+    loads = [line.partition(";")[0].split() for line in lines if line.startswith("cw_")]
+    assert len(loads) == len(loop_route.WIRE_LOADS) == 12
+    assert ["cw_gpa", "gpa", "vss", "55f"] in loads and ["cw_s", "s", "vss", "30f"] in loads
+    assert ["cw_vctl", "vctl", "vss", "10f"] in loads
+    assert all(lines.index(line) < lines.index(".ends mult_core") for line in lines if line.startswith("cw_"))
+    assert lines.index(".ends core_half") < min(lines.index(line) for line in lines if line.startswith("cw_"))
+
+
+def test_loop_route_on_the_present_core():
+    text = (ROOT / "circuits" / "mult_core.spice").read_text()
+    assert not any(line.split()[0][0] in "rcl" for line in text.splitlines()
+                   if line.strip() and not line.startswith(("*", ".")))
+    routed = loop_route.route(text).splitlines()
+    for half in ("a", "b"):
+        assert f"rw_x{half} x{half} xf{half} 50" in routed
+    assert "rw_vctl vctl vctl_gate 50" in routed
+    assert sum(line.startswith("cw_") for line in routed) == len(loop_route.WIRE_LOADS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("xhalfb dp dn s xb xb", "xhalfb dp dn s xb xq"), "xhalfb does not connect"),
+    (("xhalfa ", "xhalf_a "), "one instance xhalfa"),
+    (("xload op on rep vgt", "xload op on xfa vgt"), "xfa is already used"),
+    ((".subckt mult_core", ".subckt other_core"), "one .subckt mult_core"),
+    (("xload op", "rw_xa xa xfa 50\nxload op"), "already holds an ideal element"),
+    (("xload op", "cw_s s vss 30f\nxload op"), "already holds an ideal element"),
+    (("xvcrb s vctl vfs", "xvcrb s vfs vfs"), "xvcrb does not connect vctl once"),
+    (("xvcra s vctl vfs vss", "xvcra s vctl vfs vss vctl_gate"), "vctl_gate is already used"),
+    (("xload op on rep vgt", "xload op on rep vbt"), "no net vgt in mult_core"),
+])
+def test_loop_route_fails_loudly(change, message):
+    with pytest.raises(loop_route.RouteError, match=message):
+        loop_route.route(JOINED.replace(*change))
+
+
+def test_loop_route_writes_every_cell(tmp_path):
+    source = tmp_path / "circuits"
+    source.mkdir()
+    (source / "mult_core.spice").write_text(JOINED)
+    (source / "filter.spice").write_text(NETLIST)
+    result = run("tools/loop_route.py", "--source", str(source), "--out", str(tmp_path / "out"))
+    assert result.returncode == 0, result.stderr
+    routed = (tmp_path / "out" / "mult_core.spice").read_text()
+    assert "rw_xa xa xfa 50" in routed and "rw_vctl vctl vctl_gate 50" in routed and "cw_gpa gpa vss 55f" in routed
+    assert (tmp_path / "out" / "filter.spice").read_text().endswith(NETLIST)
+
+    (source / "mult_core.spice").write_text(JOINED.replace("xhalfb", "xother"))
+    result = run("tools/loop_route.py", "--source", str(source), "--out", str(tmp_path / "out"))
+    assert result.returncode != 0 and "one instance xhalfb" in result.stderr
+
+    (source / "mult_core.spice").unlink()
+    result = run("tools/loop_route.py", "--source", str(source), "--out", str(tmp_path / "out"))
+    assert result.returncode != 0 and "no such file" in result.stderr
+
+
+# RESISTOR LOADS
+LOADS = """\
+.subckt core_load op on rep ibc vss vdd
+xmtp op vgt vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=9 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; load
+xmtn on vgt vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=9 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xmtrep_a rep vgt rep_mid vss sky130_fd_pr__nfet_01v8 w=1.1 l=12 ad=0.32 as=0.32 pd=2.78 ps=2.78
+.ends core_load
+"""
+
+
+def test_resistor_loads_replace_the_pair():
+    lines = resistor_loads.replace_loads(LOADS, 77.5).splitlines()
+    assert lines[0] == ".param triode_load_length=77.5"
+    assert lines[2].startswith("xrtp op vss vss sky130_fd_pr__res_high_po w=0.35 l={triode_load_length}")
+    assert lines[3].startswith("xrtn on vss vss sky130_fd_pr__res_high_po w=0.35 l={triode_load_length}")
+    assert lines[4].startswith("xmtrep_a rep vgt rep_mid vss sky130_fd_pr__nfet_01v8")
+
+
+def test_resistor_loads_on_the_present_core():
+    text = resistor_loads.replace_loads((ROOT / "circuits" / "mult_core.spice").read_text(), 77.5)
+    assert text.count("sky130_fd_pr__res_high_po w=0.35 l={triode_load_length}") == 2
+
+
+@pytest.mark.parametrize("change, message", [
+    (("xmtn on", "xmtq on"), "no triode load xmtn"),
+    (("xmtp op vgt", "xmtp on vgt"), "not an nfet_01v8 from op"),
+    (("xmtn on vgt vss vss sky130_fd_pr__nfet", "xmtn on vgt vss vss sky130_fd_pr__pfet"), "not an nfet_01v8"),
+])
+def test_resistor_loads_fail_loudly(change, message):
+    with pytest.raises(resistor_loads.LoadError, match=message):
+        resistor_loads.replace_loads(LOADS.replace(*change), 77.5)
+
+
+def test_resistor_loads_need_a_length():
+    with pytest.raises(resistor_loads.LoadError, match="positive"):
+        resistor_loads.replace_loads(LOADS, 0)
 
 
 # MISMATCH SPLIT
@@ -82,3 +329,43 @@ def test_split_fails_on_missing_block(tmp_path):
 # HEADROOM DECK
 def test_headroom_deck_matches_its_generator():
     assert (ROOT / "benches" / "headroom.sp").read_text() == headroom_deck.deck()
+
+
+def test_headroom_deck_watches_the_saturation_at_x_and_the_filter_pairs():
+    names = [name for name, _, _ in headroom_deck.DEVICES]
+    for name in ("squarer_p_a", "squarer_n_b", "mirror_in_a", "mirror_in_b", "gm1_input_p", "gm3_input_n",
+                 "cmfb1_sense_a", "cmfb2_ref_b", "servo_replica", "vcr_follower_src"):
+        assert name in names
+    assert len(set(names)) == len(names)
+
+
+CIRCUIT = """\
+.subckt channel a b
+xcore a b core
+.ends
+.subckt core a b
+xm1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ; note
+xr1 a b vss sky130_fd_pr__res_high_po w=1 l={10*scale}
+.ends
+"""
+
+
+def test_headroom_paths_resolve(tmp_path):
+    (tmp_path / "c.spice").write_text(CIRCUIT)
+    cells = headroom_deck.instances(tmp_path)
+    headroom_deck.resolve(cells, "xcore.xm1", "nfet")
+    with pytest.raises(ValueError, match="not a pfet_01v8"):
+        headroom_deck.resolve(cells, "xcore.xm1", "pfet")
+    with pytest.raises(ValueError, match="no instance xm2 in core"):
+        headroom_deck.resolve(cells, "xcore.xm2", "nfet")
+    with pytest.raises(ValueError, match="res_high_po, not a nfet"):
+        headroom_deck.resolve(cells, "xcore.xr1", "nfet")
+
+
+def test_startup_windows_cover_the_bench():
+    deck = (ROOT / "benches" / "startup.sp").read_text()
+    columns = next(line.split()[2:] for line in deck.splitlines() if line.startswith("wrdata startup.dat"))
+    windows = [line.split()[0] for line in (ROOT / "benches" / "startup.windows").read_text().splitlines()
+               if line.split("#")[0].strip()]
+    assert columns == windows
+    assert not any("@m.xch.xcore" in line for line in deck.splitlines())

@@ -281,6 +281,12 @@ def mirror_loop(directory, args):
           read_double_injection)
 
 
+def servo_loop(directory, args):
+    margin, unity = loop_margin(directory / "servo_loop.dat", read_double_injection)
+    report("pm_deg", margin)
+    report("fu_mhz", unity / 1e6)
+
+
 def cmfb_loop(directory, args):
     loops(directory, ["cmfb_loop1.dat", "cmfb_loop2.dat"], ["pm1", "pm2"], "khz", 1e3)
 
@@ -364,7 +370,7 @@ def headroom(directory, args):
 
 
 BENCHES = {bench.__name__: bench for bench in (
-    core_dc, core_ac, core_thd, mirror_loop, cmfb_loop, demod, offset, quad, startup, headroom)}
+    core_dc, core_ac, core_thd, mirror_loop, servo_loop, cmfb_loop, demod, offset, quad, startup, headroom)}
 
 
 def main():

@@ -18,7 +18,7 @@ Each failure below was met while the first-cut channel was brought up on the sch
 
 - Seen when mirror_loop was moved onto the whole channel. The first bench cut each half's loop at the follower gate, drove the gate from an ideal source and held the other half's gate at AC ground. It read 64 to 75 degrees.
 - Cause: the cut dropped the follower gate's load on X, and the other half's loop was open. The follower gate is not a negligible load on X near crossover, so the voltage ratio alone is wrong there.
-- Fix of the measurement: mult_core keeps the route from X to the follower gate as a 50 Ohm resistor, and the bench injects across it on the closed channel, a voltage (as a current pair across the resistor) and then a current, and combines the two ratios. The design as it stood read 49.7 to 63.0 degrees over the four corners, under the 60 degree project goal at tt, ss_cold and ff_cold.
+- Fix of the measurement: the route from X to the follower gate is a 50 Ohm resistor, and the bench injects across it on the closed channel, a voltage (as a current pair across the resistor) and then a current, and combines the two ratios. The resistor exists only in the schematic copy that tools/loop_route.py writes into build/schematic/, since an extraction holds no ideal element. The design as it stood read 49.7 to 63.0 degrees over the four corners, under the 60 degree project goal at tt, ss_cold and ff_cold.
 - Attempts on the circuit, mirror_loop and core_ac at the four corners on the schematic (signoff sim):
   1. Compensation resistor 160 squares instead of 108: 42.3 to 53.7 degrees.
   2. Compensation resistor 60 squares: 45.4 to 58.8 degrees, core peaking up to 0.8 dB.
@@ -26,16 +26,47 @@ Each failure below was met while the first-cut channel was brought up on the sch
   4. Follower at 3 uA instead of 2 uA: 51.5 to 65.3 degrees and 5.17 MHz at ss_hot, for 3.6 uW more at tt.
   5. Mirror units of 5 um x 5 um instead of 7 um x 7 um: 65.0 to 80.6 degrees, but 4.34 MHz at ss_hot. The earlier 5.7 MHz had leaned on the under-damped loop, and the level shifters into the squarer gates set the rest.
 - Fix: mirror units of 5.5 um x 5.5 um (30 um^2), which lifts the follower's pole, and level shifters at 2.5 uA instead of 1.5 uA. The loop reads 62.7 to 75.4 degrees and the core 5.63 MHz at ss_hot, for 57.5 uW at tt against 50.4 uW before (signoff run, schematic). The offset sigma stayed at 6.84 mV.
-- Still open at one crossing: 50.1 degrees at ff, 1.98 V, -20 C with high resistors (make crossings).
+- At ff, 1.98 V, -20 C with high resistors the loop then read 50.1 degrees (make crossings), with its crossover at 17.2 MHz. After the servo redesign below it read 55.5 to 59.7 degrees there. The compensation resistor is now 95 squares instead of 108, which moves the zero down towards the crossover. The loop reads 63.9 to 75.3 degrees at the four locked corners and 65.7 degrees at that crossing, and the core keeps 5.90 MHz at ss_hot with the wire loads (signoff sim of mirror_loop and core_ac, schematic).
 
-## Linearity at low resistors (open)
+## Linearity at low resistors
 
-- Seen in make crossings: lin_err_pct is 3.04 % of FS at tt and 3.63 % at ss, 1.62 V, 85 C, both with low resistors, against the 3 % limit. The locked corners read 0.78 % to 1.88 %.
-- Cause: vctl is a weak-inversion diode plus a res_high_po drop at a fixed current, so it falls with the resistor corner. The VCRs then lift S, the squarers lose Vov, and the output compresses at the largest inputs.
-- Attempts, core_dc and demod on the schematic (signoff sim at the four locked corners, at tt and at ss, 1.62 V, 85 C with low resistors, at ff with high resistors and at ff, 1.62 V, 85 C):
-  1. vctl resistor 1400 squares instead of 1200, and R_b 1075 squares instead of 960 to keep k: 0.29 % to 2.65 % of FS everywhere and 6.05 MHz at ss_hot, but the power at tt rose from 50.4 uW to 57.6 uW, and to 60.5 uW at ss_cold, 66.8 uW at ff_cold and 90 uW at ff with high resistors.
+- Seen in make crossings: lin_err_pct was 3.04 % of FS at tt and 3.63 % at ss, 1.62 V, 85 C, both with low resistors, against the 3 % limit.
+- Cause: vctl was a weak-inversion diode plus a res_high_po drop at a fixed current, so it fell with the resistor corner. The VCRs then lifted S, the squarers lost Vov, and the output compressed at the largest inputs.
+- Attempts, core_dc and demod on the schematic:
+  1. vctl resistor 1400 squares instead of 1200, and R_b 1075 squares instead of 960 to keep k: 0.29 % to 2.65 % of FS everywhere, but 57.6 uW at tt and 90 uW at ff with high resistors.
   2. A second weak-inversion diode in series with a 400-square resistor: k reached 6.2 and lin_err_pct 13.5 % at ff_cold, because both diodes rise at -20 C.
-- Still open. The squarer current follows vctl, so a bias that holds the squarer current against the resistor corner is needed, rather than a larger drop.
+- Fix: vctl comes from a servo. A replica squarer (two devices in series) sits at the squarer gates' common mode gcm, taken by four equal res_high_po taps, with its source on S, and is held at one 0.5 uA unit. That holds gcm - S, so the squarer current no longer follows the resistor corner. The VCR is linearised by a second device whose gate follows S one NMOS Vgs above it. The worst crossing now reads 1.75 % at ss, 1.62 V, 85 C with low resistors (make crossings, runs/crossings.log, schematic).
+
+## Servo loop without gain at ff, -20 C
+
+- Seen in servo_loop at ff, 1.98 V, -20 C with high resistors, once the squarer current was lowered for power: |lg| was 0.58 at low frequency, so the servo no longer held anything there.
+- Cause: the VCR device whose gate follows S carried nearly all of the VCR current at that corner, so vctl fell to 0.66 V. The control device was close to cut-off and the upper replica device left saturation.
+- Fix: the following device is 15 um long instead of 11.2 um, so the control device keeps about a quarter of the current and vctl stays at 0.84 V or more. The loop reads 71.9 degrees there (signoff sim of servo_loop, schematic).
+
+## Servo loop phase margin of 56 degrees
+
+- Seen in servo_loop at tt: 55.9 degrees with a 1.7 MHz crossover.
+- Cause: vctl had only the VCR gates on it, so the servo's dominant pole sat too close to the pole at S.
+- Fix: a 8 um x 8 um MIM capacitor on vctl. The loop reads 66.4 to 74.3 degrees at the four locked corners (signoff sim of servo_loop, schematic), and vctl still settles 4 us after ibias arrives.
+
+## Power of 62.7 uW after the servo
+
+- Seen in demod at tt: 62.7 uW against the 60 uW limit, from 57.5 uW before.
+- Cause: the servo holds the squarer Vov against the Vx^2 + Vy^2 term as well, so in demod the squarer current rises with the signal instead of being degenerated by S. The cm replica also took a half mirror unit from each half.
+- Fix: the cm replica takes a quarter unit again, and the servo replica is 4.5 um wide instead of 3.9 um, so each squarer carries about 0.9 uA instead of 1.08 uA. Power is 56.5 uW at tt and the offset sigma 7.01 mV (signoff sim of demod and offset, schematic).
+- A quarter-unit replica mirror with the replica load of two 12 um devices left the replica drain 16 mV above the output CM: k rose to 5.36 and lin_err_pct to 7.4 % at ss, 1.62 V, 85 C with low resistors. Two 13 um devices bring k to 3.48 to 3.77 at the locked corners.
+
+## Start-up windows left from the old bias
+
+- Seen in startup at ss_hot and ff_cold: t_settle_us read the record's 500 us.
+- Cause: vctl now settles at 0.84 V to 1.24 V over the corners, outside the window that the old resistor bias set. Every node had settled by 34 us.
+- Fix: the windows were set again by the rule in benches/startup.windows, and gcm is watched as well. t_settle_us reads 88.3 to 101.1 us (signoff sim of startup, schematic).
+
+## Filter cascode headroom at low resistors (open)
+
+- Seen in make crossings: headroom is 38.5 mV at ss, 1.62 V, 85 C with low resistors, against the 50 mV project goal, in the first integrator's trim cascodes (filter_casctrim1p). It was 51.5 mV before the servo. tt with low resistors reads 53.8 mV and the locked corners 67.1 mV or more.
+- Cause: the servo holds the squarer current at the low-resistor corners, where the old bias let it fall. k now follows 1/(Iref R_b) alone and reaches 4.23 there against 3.35 before, so the middle nodes swing about 25 % more. Scaling k down cannot close it, since k at ff, 1.98 V, -20 C with high resistors is already 3.01 against the 2.8 floor.
+- Still open. It needs either more room at the filter's middle nodes or a vgt reference whose drop does not follow the resistor corner.
 
 ## Bench offset ignored in the transient
 
