@@ -1,5 +1,7 @@
 * QUARTER-SQUARE MULTIPLIER CORE
 
+* Devices are written finger by finger as they are drawn, since the models bin on finger width.
+
 * Both squarer pairs and both VCRs share node s. The difference of the half currents stays
 * K Vx Vy / 2 whatever s does, and the servo in core_bias holds the squarers' Vov through s.
 
@@ -18,60 +20,88 @@ xmvcr_f s vfs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.4
 * level shift, 2 uA each, whose pole into the squarer gate sets most of the core bandwidth
 * WL 64 um2 for the half-to-half gate shift, wide for a low Vsg at 1.62 V
 * body on source keeps the gain near 1
-xmlsp vss inp gp gp sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmlsn vss inn gn gn sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmlsp_src1 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; four 0.5 uA units
-xmlsp_src2 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlsp_src3 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlsp_src4 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlsn_src1 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlsn_src2 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlsn_src3 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmlsn_src4 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsp_1 vss inp gp gp sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsp_2 vss inp gp gp sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsp_3 vss inp gp gp sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsp_4 vss inp gp gp sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsn_1 vss inn gn gn sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsn_2 vss inn gn gn sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsn_3 vss inn gn gn sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsn_4 vss inn gn gn sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmlsp_src1_1 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four 0.5 uA units
+xmlsp_src1_2 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsp_src2_1 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsp_src2_2 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsp_src3_1 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsp_src3_2 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsp_src4_1 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsp_src4_2 gp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsn_src1_1 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsn_src1_2 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsn_src2_1 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsn_src2_2 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsn_src3_1 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsn_src3_2 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsn_src4_1 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlsn_src4_2 gn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * squarer pair, sources on the shared node
 * WL 33 um2, about 0.9 uA each at rest
-xmsqp x gp s vss sky130_fd_pr__nfet_01v8 w=3.9 l=8.5 ad=1.13 as=1.13 pd=8.38 ps=8.38
-xmsqn x gn s vss sky130_fd_pr__nfet_01v8 w=3.9 l=8.5 ad=1.13 as=1.13 pd=8.38 ps=8.38
+xmsqp_1 x gp s vss sky130_fd_pr__nfet_01v8 w=1.95 l=8.5 ad=0.57 as=0.57 pd=4.48 ps=4.48
+xmsqp_2 x gp s vss sky130_fd_pr__nfet_01v8 w=1.95 l=8.5 ad=0.57 as=0.57 pd=4.48 ps=4.48
+xmsqn_1 x gn s vss sky130_fd_pr__nfet_01v8 w=1.95 l=8.5 ad=0.57 as=0.57 pd=4.48 ps=4.48
+xmsqn_2 x gn s vss sky130_fd_pr__nfet_01v8 w=1.95 l=8.5 ad=0.57 as=0.57 pd=4.48 ps=4.48
 
 * level-shifted mirror
 * The follower lifts x by its Vgs above the mirror gate, so the squarer
 * drains stay in saturation at 1.62 V.
-xmmin x g vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=5.5 ad=1.6 as=1.6 pd=11.58 ps=11.58 ; unit WL 30 um2, small enough to keep the follower pole above the loop crossover, W/L 1 keeps the gate off the follower sinks' floor
-xmfol vdd xf g vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion for gm, the second pole of the loop
+xmmin_1 x g vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=5.5 ad=0.8 as=0.8 pd=6.08 ps=6.08 ; unit WL 30 um2, small enough to keep the follower pole above the loop crossover, W/L 1 keeps the gate off the follower sinks' floor
+xmmin_2 x g vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=5.5 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xmfol_1 vdd xf g vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion for gm, the second pole of the loop
+xmfol_2 vdd xf g vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfol_snk1 g vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four 0.5 uA units
 xmfol_snk2 g vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfol_snk3 g vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfol_snk4 g vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrcomp x ncomp vss sky130_fd_pr__res_high_po w=0.35 l=95 ; zero near the follower pole, placed for ff, 1.98 V, -20 C
-xccomp ncomp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; dominant pole of the mirror loop
+xrcomp x ncomp vss sky130_fd_pr__res_high_po w=0.35 l=110 ; zero near the follower pole, between the low and high resistor corners
+xccomp ncomp vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5 ; dominant pole of the mirror loop, with about 10f of plate wiring
 
 * mirror outputs, m = 2
-xmmout1 out g vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=5.5 ad=1.6 as=1.6 pd=11.58 ps=11.58
-xmmout2 out g vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=5.5 ad=1.6 as=1.6 pd=11.58 ps=11.58
+xmmout1_1 out g vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=5.5 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xmmout1_2 out g vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=5.5 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xmmout2_1 out g vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=5.5 ad=0.8 as=0.8 pd=6.08 ps=6.08
+xmmout2_2 out g vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=5.5 ad=0.8 as=0.8 pd=6.08 ps=6.08
 xmmrep rep g vdd vdd sky130_fd_pr__pfet_01v8 w=2.75 l=11 ad=0.8 as=0.8 pd=6.08 ps=6.08 ; quarter unit to the cm replica
 .ends core_half
 
 * BIAS
 * every core current is a copy of ibc in 0.5 uA PMOS units
 .subckt core_bias ibc nbias vctl gcm s vfs vdd vss
-xmbin1 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbin2 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn_src nbias ibc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbin1_1 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbin1_2 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbin2_1 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbin2_2 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbn_src_1 nbias ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbn_src_2 nbias ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbn nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; NMOS unit reference
 
 * SQUARER BIAS SERVO
 * A replica squarer at the squarer gates' common mode, with its source on s, is held at one
 * unit by vctl. That holds gcm - s, so the squarers keep their Vov against the resistor
 * corner, temperature and the Vx^2 + Vy^2 term of their sum.
-xmctl_src vctl ibc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsq_rep_a vctl gcm sq_rep_mid vss sky130_fd_pr__nfet_01v8 w=4.5 l=8.5 ad=1.31 as=1.31 pd=9.58 ps=9.58 ; two in series, 0.58 of a squarer, so a squarer carries about 0.9 uA
-xmsq_rep_b sq_rep_mid gcm s vss sky130_fd_pr__nfet_01v8 w=4.5 l=8.5 ad=1.31 as=1.31 pd=9.58 ps=9.58
+xmctl_src_1 vctl ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmctl_src_2 vctl ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsq_rep_a_1 vctl gcm sq_rep_mid vss sky130_fd_pr__nfet_01v8 w=2.25 l=8.5 ad=0.65 as=0.65 pd=5.08 ps=5.08 ; two in series, 0.58 of a squarer, so a squarer carries about 0.9 uA
+xmsq_rep_a_2 vctl gcm sq_rep_mid vss sky130_fd_pr__nfet_01v8 w=2.25 l=8.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
+xmsq_rep_b_1 sq_rep_mid gcm s vss sky130_fd_pr__nfet_01v8 w=2.25 l=8.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
+xmsq_rep_b_2 sq_rep_mid gcm s vss sky130_fd_pr__nfet_01v8 w=2.25 l=8.5 ad=0.65 as=0.65 pd=5.08 ps=5.08
 xcservo vctl vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; dominant pole of the servo loop
 
 * VCR follower, vfs one NMOS Vgs above s
-xmfs_src_a vfs_mid ibc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; two units in series, 0.25 uA
-xmfs_src_b vfs ibc vfs_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmfs_src_a_1 vfs_mid ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units in series, 0.25 uA
+xmfs_src_a_2 vfs_mid ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfs_src_b_1 vfs ibc vfs_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfs_src_b_2 vfs ibc vfs_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfs vfs vfs s vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends core_bias
 
@@ -85,9 +115,13 @@ xmtn on vgt vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=9 ad=0.32 as=0.32 pd=2.78 ps
 * two devices in series make 0.35 of a load, for I_h/2 + Iref
 xmtrep_a rep vgt rep_mid vss sky130_fd_pr__nfet_01v8 w=1.1 l=13 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xmtrep_b rep_mid vgt vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=13 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xmgt_src vgt ibc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; Iref 0.5 uA
-xrb vgt ngt vss sky130_fd_pr__res_high_po w=0.35 l=960 ; about 890k
-xmgt ngt ngt rep vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmgt_src_1 vgt ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Iref 0.5 uA
+xmgt_src_2 vgt ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb vgt ngt vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 930k, between k at ff, high resistors and linearity at ss, low resistors
+xmgt_1 ngt ngt rep vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmgt_2 ngt ngt rep vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmgt_3 ngt ngt rep vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmgt_4 ngt ngt rep vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends core_load
 
 * CORE

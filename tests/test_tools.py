@@ -96,10 +96,18 @@ def test_sim_config_takes_blocks_and_layout_from_the_project(tmp_path):
 
 def test_sim_config_says_when_nothing_is_drawn(tmp_path):
     out = tmp_path / "sim.toml"
-    result = run("tools/sim_config.py", "--corner", "c:tt:1.8:27", "--bench", "demod", "--out", str(out))
+    result = run("tools/sim_config.py", "--config", "signoff/schematic.toml", "--corner", "c:tt:1.8:27",
+                 "--bench", "headroom", "--out", str(out))
     assert result.returncode == 0, result.stderr
     assert "no block comes from an extraction" in result.stdout
     assert tomllib.loads(out.read_text())["name"] == "sim"
+
+
+def test_sim_config_takes_the_drawn_core_by_default(tmp_path):
+    out = tmp_path / "sim.toml"
+    result = run("tools/sim_config.py", "--corner", "c:tt:1.8:27", "--bench", "demod", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert "mult_core from the extraction of build/gds/mult_core.gds" in result.stdout
 
 
 def test_sim_config_schematic_override_drops_layout(tmp_path):
@@ -168,6 +176,7 @@ def test_sim_config_reads_the_project_configurations():
 # LOOP ROUTE
 JOINED = """\
 .subckt core_half inp inn s x xf g gp gn out rep vbp vbn vdd vss
+xccomp ncomp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends core_half
 .subckt mult_core sp sn dp dn op on ibc vdd vss
 xbias ibc nbias vctl gcm s vfs vdd vss core_bias
@@ -199,12 +208,22 @@ def test_loop_route_opens_the_servo_at_the_vcr_gates():
 
 def test_loop_route_adds_every_wire_load_once():
     lines = loop_route.route(JOINED).splitlines()
-    loads = [line.partition(";")[0].split() for line in lines if line.startswith("cw_")]
+    loads = [line.partition(";")[0].split() for line in lines if line.startswith("cw_") and "ncomp" not in line]
     assert len(loads) == len(loop_route.WIRE_LOADS) == 12
-    assert ["cw_gpa", "gpa", "vss", "55f"] in loads and ["cw_s", "s", "vss", "30f"] in loads
-    assert ["cw_vctl", "vctl", "vss", "10f"] in loads
+    assert ["cw_gpa", "gpa", "vss", "74f"] in loads and ["cw_s", "s", "vss", "47f"] in loads
+    assert ["cw_vctl", "vctl", "vss", "45f"] in loads
     assert all(lines.index(line) < lines.index(".ends mult_core") for line in lines if line.startswith("cw_"))
-    assert lines.index(".ends core_half") < min(lines.index(line) for line in lines if line.startswith("cw_"))
+    assert lines.index(".ends core_half") < min(lines.index(line) for line in lines if line.startswith("cw_")
+                                                 and not line.startswith("cw_ncomp"))
+
+
+def test_loop_route_loads_the_mim_plate_inside_each_half():
+    lines = loop_route.route(JOINED).splitlines()
+    plate = [line for line in lines if line.startswith("cw_ncomp")]
+    assert len(plate) == len(loop_route.HALF_LOADS) == 1
+    assert plate[0].partition(";")[0].split() == ["cw_ncomp", "ncomp", "vss", "10f"]
+    assert lines.index("xccomp ncomp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10") < lines.index(plate[0])
+    assert lines.index(plate[0]) + 1 == lines.index(".ends core_half")
 
 
 def test_loop_route_on_the_present_core():
@@ -215,7 +234,7 @@ def test_loop_route_on_the_present_core():
     for half in ("a", "b"):
         assert f"rw_x{half} x{half} xf{half} 50" in routed
     assert "rw_vctl vctl vctl_gate 50" in routed
-    assert sum(line.startswith("cw_") for line in routed) == len(loop_route.WIRE_LOADS)
+    assert sum(line.startswith("cw_") for line in routed) == len(loop_route.WIRE_LOADS) + len(loop_route.HALF_LOADS)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -228,6 +247,8 @@ def test_loop_route_on_the_present_core():
     (("xvcrb s vctl vfs", "xvcrb s vfs vfs"), "xvcrb does not connect vctl once"),
     (("xvcra s vctl vfs vss", "xvcra s vctl vfs vss vctl_gate"), "vctl_gate is already used"),
     (("xload op on rep vgt", "xload op on rep vbt"), "no net vgt in mult_core"),
+    (("xccomp ncomp vss", "xccomp nplate vss"), "no net ncomp in core_half"),
+    ((".subckt core_half", ".subckt other_half"), "one .subckt core_half"),
 ])
 def test_loop_route_fails_loudly(change, message):
     with pytest.raises(loop_route.RouteError, match=message):
@@ -242,7 +263,7 @@ def test_loop_route_writes_every_cell(tmp_path):
     result = run("tools/loop_route.py", "--source", str(source), "--out", str(tmp_path / "out"))
     assert result.returncode == 0, result.stderr
     routed = (tmp_path / "out" / "mult_core.spice").read_text()
-    assert "rw_xa xa xfa 50" in routed and "rw_vctl vctl vctl_gate 50" in routed and "cw_gpa gpa vss 55f" in routed
+    assert "rw_xa xa xfa 50" in routed and "rw_vctl vctl vctl_gate 50" in routed and "cw_gpa gpa vss 74f" in routed
     assert (tmp_path / "out" / "filter.spice").read_text().endswith(NETLIST)
 
     (source / "mult_core.spice").write_text(JOINED.replace("xhalfb", "xother"))

@@ -11,22 +11,22 @@ DEVICES = []
 for half in ("a", "b"):
     path = f"xcore.xhalf{half}"
     DEVICES += [
-        (f"shift_p_{half}", f"{path}.xmlsp_src1", "pfet"),
-        (f"shift_n_{half}", f"{path}.xmlsn_src1", "pfet"),
-        (f"squarer_p_{half}", f"{path}.xmsqp", "nfet"),
-        (f"squarer_n_{half}", f"{path}.xmsqn", "nfet"),
-        (f"mirror_in_{half}", f"{path}.xmmin", "pfet"),
+        (f"shift_p_{half}", f"{path}.xmlsp_src1_1", "pfet"),
+        (f"shift_n_{half}", f"{path}.xmlsn_src1_1", "pfet"),
+        (f"squarer_p_{half}", f"{path}.xmsqp_1", "nfet"),
+        (f"squarer_n_{half}", f"{path}.xmsqn_1", "nfet"),
+        (f"mirror_in_{half}", f"{path}.xmmin_1", "pfet"),
         (f"follower_sink_{half}", f"{path}.xmfol_snk1", "nfet"),
-        (f"mirror_out_{half}", f"{path}.xmmout1", "pfet"),
+        (f"mirror_out_{half}", f"{path}.xmmout1_1", "pfet"),
         (f"mirror_rep_{half}", f"{path}.xmmrep", "pfet"),
     ]
 DEVICES += [
-    ("core_nbias_src", "xcore.xbias.xmbn_src", "pfet"),
-    ("core_vctl_src", "xcore.xbias.xmctl_src", "pfet"),
-    ("servo_replica", "xcore.xbias.xmsq_rep_a", "nfet"),
-    ("vcr_follower_src", "xcore.xbias.xmfs_src_b", "pfet"),
+    ("core_nbias_src", "xcore.xbias.xmbn_src_1", "pfet"),
+    ("core_vctl_src", "xcore.xbias.xmctl_src_1", "pfet"),
+    ("servo_replica", "xcore.xbias.xmsq_rep_a_1", "nfet"),
+    ("vcr_follower_src", "xcore.xbias.xmfs_src_b_1", "pfet"),
     ("vcr_follower", "xcore.xbias.xmfs", "nfet"),
-    ("core_vgt_src", "xcore.xload.xmgt_src", "pfet"),
+    ("core_vgt_src", "xcore.xload.xmgt_src_1", "pfet"),
 ]
 for stage in ("xgm1", "xgm2", "xgm3"):
     for side in ("p", "n"):
