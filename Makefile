@@ -5,6 +5,7 @@ RES ?= typical
 JOBS ?= $(shell nproc)
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # A failing run must not hide behind tee.
@@ -15,7 +16,7 @@ SHELL := /bin/bash
 # signoff/schematic.toml for the benches that read device internals.
 SIM_CONFIG := $(PYTHON) tools/sim_config.py
 
-.PHONY: sim test unit schematic signoff crossings offset-split linearity-resistor-loads clean
+.PHONY: sim test unit schematic layout layout-plot signoff extract crossings offset-split linearity-resistor-loads clean
 
 # WHOLE CHANNEL AT ONE POINT
 sim:
@@ -24,7 +25,7 @@ sim:
 	signoff sim build/sim/sim.toml demod --corner sim
 
 # OWN TESTS, THEN SIGN-OFF
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -33,7 +34,16 @@ unit:
 schematic:
 	$(PYTHON) tools/loop_route.py --source circuits --out build/schematic
 
-signoff: schematic
+# DRAWN CORE
+# KLayout's Python draws it; the GDS stays under build/
+layout:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/mult_core.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/render.py build/gds/mult_core.gds doc/mult_core_layout.png
+
+signoff: schematic layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
@@ -43,8 +53,10 @@ signoff: schematic
 CROSSINGS := tt_res_low:tt:1.8:27:low tt_res_high:tt:1.8:27:high ss_res_low:ss:1.62:85:low \
 	ff_res_high:ff:1.98:-20:high ff_hot_low_supply:ff:1.62:85
 
-# Locked corners off 27 C with the filter's res_xhigh_po lengths scaled by 1 + tc (T - 27).
-TEMPERATURE_CORNERS := ss_cold_tc:ss:1.62:-20:high ss_hot_tc:ss:1.62:85:high ff_cold_tc:ff:1.98:-20:low
+# Locked corners off 27 C, and the hot low-resistor crossing, with the filter's res_xhigh_po lengths
+# scaled by 1 + tc (T - 27).
+TEMPERATURE_CORNERS := ss_cold_tc:ss:1.62:-20:high ss_hot_tc:ss:1.62:85:high ff_cold_tc:ff:1.98:-20:low \
+	ss_res_low_tc:ss:1.62:85:low
 
 crossings: schematic
 	@mkdir -p build/crossings runs
@@ -60,6 +72,23 @@ crossings: schematic
 	  signoff sim build/crossings/crossings_schematic.toml mirror_loop servo_loop headroom -j $(JOBS) && \
 	  signoff sim build/crossings/crossings_tc.toml demod cmfb_loop -j $(JOBS) && \
 	  signoff sim build/crossings/crossings_tc_schematic.toml headroom -j $(JOBS); } | tee runs/crossings.log
+
+# Extracted core against the schematic with its wire-load estimates, and the wiring capacitance
+# that the drawing puts on the core's sensitive nets.
+EXTRACT_CORNERS := tt:tt:1.8:27 ss_hot:ss:1.62:85:high ss_res_low:ss:1.62:85:low
+CORE_NETS := gpa gna gpb gnb xa xb ga gb s op on
+
+extract: layout schematic
+	@mkdir -p build/extract runs
+	signoff extract signoff/mult_core.toml mult_core
+	$(SIM_CONFIG) $(EXTRACT_CORNERS:%=--corner %) --bench core_dc --bench core_ac \
+		--out build/extract/core_extracted.toml
+	$(SIM_CONFIG) --schematic 'build/schematic/{cell}.spice' $(EXTRACT_CORNERS:%=--corner %) \
+		--bench core_dc --bench core_ac --out build/extract/core_schematic.toml
+	{ echo "wiring capacitance of build/extracted/mult_core.spice (fF)" && \
+	  $(PYTHON) tools/net_caps.py build/extracted/mult_core.spice $(CORE_NETS) && \
+	  signoff sim build/extract/core_extracted.toml core_dc core_ac -j $(JOBS) && \
+	  signoff sim build/extract/core_schematic.toml core_dc core_ac -j $(JOBS); } | tee runs/extract.log
 
 # offset with mismatch in one block alone, same seeds as the offset row
 offset-split:

@@ -62,11 +62,13 @@ Each failure below was met while the first-cut channel was brought up on the sch
 - Cause: vctl now settles at 0.84 V to 1.24 V over the corners, outside the window that the old resistor bias set. Every node had settled by 34 us.
 - Fix: the windows were set again by the rule in benches/startup.windows, and gcm is watched as well. t_settle_us reads 88.3 to 101.1 us (signoff sim of startup, schematic).
 
-## Filter cascode headroom at low resistors (open)
+## Filter cascode headroom at low resistors
 
 - Seen in make crossings: headroom is 38.5 mV at ss, 1.62 V, 85 C with low resistors, against the 50 mV project goal, in the first integrator's trim cascodes (filter_casctrim1p). It was 51.5 mV before the servo. tt with low resistors reads 53.8 mV and the locked corners 67.1 mV or more.
-- Cause: the servo holds the squarer current at the low-resistor corners, where the old bias let it fall. k now follows 1/(Iref R_b) alone and reaches 4.23 there against 3.35 before, so the middle nodes swing about 25 % more. Scaling k down cannot close it, since k at ff, 1.98 V, -20 C with high resistors is already 3.01 against the 2.8 floor.
-- Still open. It needs either more room at the filter's middle nodes or a vgt reference whose drop does not follow the resistor corner.
+- Cause: the servo holds the squarer current at the low-resistor corners, where the old bias let it fall. k now follows 1/(Iref R_b) alone and reaches 4.23 there against 3.35 before, so the middle nodes swing about 25 % more. Scaling k down cannot close it, since k at ff, 1.98 V, -20 C with high resistors is already 3.01 against the 2.8 floor. The lower sinks had only 1 mV to spare there as well, and every device in the stack is in weak inversion with Vdsat near 52 mV, so resizing does not help.
+- Fix: the middle-node tap is 340 squares instead of 170, so the middle nodes sit about 120 mV above vcmf, and the cascode resistor is 520 squares instead of 460 to split the added room between the lower sinks and their cascodes. The crossing now reads 61.0 mV, set by the output sinks at vcmf, with 72.8 mV on the trim cascodes and 65.1 mV on the lower sinks. The other crossings read 77.0 to 131.7 mV, the temperature-scaled corners 93.0 to 129.2 mV, and the locked corners 87.7 to 123.9 mV (make crossings, runs/crossings.log, and runs/filter_corners.log, schematic). The PMOS tails of gm3 and of the first CMFB, whose gates sit at the middle nodes, keep 245 mV or more.
+- The locked rows hold at the four corners (runs/filter_corners.log, schematic): demod 69.6 to 75.4 mV, residue 66.2 dB or more, 56.44 uW at tt, cmfb_pm 79.5 to 81.2 degrees, t_settle_us 84.7 to 97.4 us and the offset sigma 7.01 mV. The core bandwidth at ss_hot moved from 6.05 MHz to 6.03 MHz.
+- With the filter's resistor lengths also scaled for temperature at that crossing, the first section keeps 55.0 mV, but the output sinks read 45.4 mV (signoff sim of headroom, schematic), because vcmf itself falls to about 0.19 V there. That case is not one of the crossings, and moving vcmf would move the output common mode.
 
 ## Bench offset ignored in the transient
 
@@ -116,3 +118,10 @@ Each failure below was met while the first-cut channel was brought up on the sch
 - Cause: the loop bench relied on node sets to find the balanced point, and gmin stepping pulled the wrong-sign loop to a rail. The start-up measurement failed outright for a signal that never entered its window.
 - Fix: the loop bench holds each section's common mode at its reference with a servo that acts only below 1e-13 Hz, whose sign comes from the sinks and not from the sense, so both loop signs are measured at the balanced point. A start-up that has not settled reads the record's length (500 us). The faults check now holds both entries.
 
+
+## Core bandwidth lost on the extraction
+
+- Seen in make extract: core_ac gave 4.85 MHz at ss_hot (limit 5 MHz) and 4.98 MHz at ss, 1.62 V, 85 C with low resistors, against 5.52 and 5.78 MHz on the schematic copy with its wire loads. Linearity read 3.15 % FS at the low-resistor crossing on the extraction and 3.29 % on the schematic copy.
+- Cause: the models bin on finger width, so the drawn fingers did not behave as the single wide devices of the schematic. The bias units were drawn as 4 um fingers and the level-shifter sources as 8 um fingers, so the sources copied about a quarter less current than designed. The MIM top plate (ncomp) carried 24 fF of track that added to the mirror loop's dominant pole, and the mirror nodes carried their own wiring. Splitting the mirror units into 2.75 um fingers also raised k at low resistors, through their ratio to the 2.75/11 replica unit.
+- Fix: the schematic is written finger by finger as drawn, and every 0.5 uA PMOS unit is two 4/2 fingers, level-shifter sources included. rcomp and ccomp now sit beside their follower, which took ncomp from 24 fF to 10 fF and xa and xb from 46 fF to 31 fF. ccomp went from 10 x 10 um to 9.5 x 9.5 um, rcomp from 95 um to 110 um and Rb from 960 um to 1000 um. The extraction reads 5.66 MHz at ss_hot and 5.69 MHz at the low-resistor crossing, and linearity is at most 2.56 % FS with k from 2.87 to 4.31 over the locked corners and crossings (make extract, make crossings, signoff run). The least mirror_pm is 62.4 degrees at ff_cold (signoff/schematic.toml).
+- Attempts that were dropped: ccomp 8 to 8.5 um with rcomp 95 to 155 um kept 5.8 to 6.1 MHz but lost the mirror_pm to 56 to 59 degrees at ff_cold. ccomp 9 x 9 um read 59.4 degrees at ff_cold once the plate wiring fell to 10 fF. A fifth follower sink per half gave back 2.4 degrees for 1.8 uW. Rb 1050 um gave 1.99 % FS but k 2.73 at ff, -20 C with high resistors (runs/core_tune.log, on an edited copy of the extraction).
