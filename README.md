@@ -47,7 +47,7 @@ What is still missing or unmet is listed in signoff/pending, which CI prints. `m
 
 ![mult_core layout](doc/mult_core_layout.png)
 
-`make layout` runs layout/mult_core.py, a klayout.db script, which writes build/gds/mult_core.gds. signoff/mult_core.toml judges the drawing: KLayout and Magic DRC, LVS against circuits/mult_core.spice, extraction, k on the extracted core at tt, ss_hot and ff_cold, and a planted fault (a squarer row drawn at the wrong finger width) that LVS must refuse. It ends SIGNOFF PASS. The core is 27,035 um^2 (about 192 um x 141 um). doc/mult_core_layout.png is drawn from the GDS by layout/render.py (`make layout-plot`).
+`make layout` runs layout/mult_core.py, a klayout.db script, which writes build/gds/mult_core.gds. signoff/mult_core.toml judges the drawing: KLayout and Magic DRC, LVS against circuits/mult_core.spice, extraction, k on the extracted core at tt, ss_hot and ff_cold, and a planted fault (a squarer row drawn at the wrong finger width) that LVS must refuse. It ends SIGNOFF PASS. The core is 27,178 um^2 (191 um x 142 um). doc/mult_core_layout.png is drawn from the GDS by layout/render.py (`make layout-plot`).
 
 The device bands run from top to bottom, each routed into its own horizontal met3 channel, with met4 trunks between channels and vdd and vss down the left side:
 
