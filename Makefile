@@ -16,13 +16,21 @@ SHELL := /bin/bash
 # signoff/schematic.toml for the benches that read device internals.
 SIM_CONFIG := $(PYTHON) tools/sim_config.py
 
-.PHONY: sim test unit schematic layout layout-plot signoff extract crossings offset-split linearity-resistor-loads clean
+.PHONY: sim model-check test unit schematic layout layout-plot signoff extract crossings offset-split linearity-resistor-loads datasheet sweep-linearity thd clean
 
 # WHOLE CHANNEL AT ONE POINT
 sim:
 	@mkdir -p build/sim
 	$(SIM_CONFIG) --corner sim:$(CORNER):$(VDD):$(TEMP):$(RES) --bench demod --out build/sim/sim.toml
 	signoff sim build/sim/sim.toml demod --corner sim
+
+# MODEL AGAINST TRANSISTORS AT ONE POINT
+model-check:
+	@mkdir -p build/model_check
+	$(SIM_CONFIG) --corner model:$(CORNER):$(VDD):$(TEMP):$(RES) --bench model_check \
+		--out build/model_check/model_check.toml
+	signoff sim build/model_check/model_check.toml model_check --corner model
+	@cat build/signoff/model_check.sim.model_check/spec/model_check/model/model_check.md
 
 # OWN TESTS, THEN SIGN-OFF
 test: unit layout signoff
@@ -125,6 +133,55 @@ linearity-resistor-loads:
 		--bench core_dc --out build/resistor_loads/resistor_loads.toml
 	{ signoff sim build/resistor_loads/triode_loads.toml core_dc -j $(JOBS) && \
 	  signoff sim build/resistor_loads/resistor_loads.toml core_dc -j $(JOBS); } | tee runs/linearity_resistor_loads.log
+
+# DATASHEET
+# Tables come from the last signoff run and runs/, the curves from one run at tt of the benches
+# below (about 1 minute on three cores). Plotting needs matplotlib, which lives in its own venv.
+DATASHEET_BENCHES := core_dc core_ac demod noise datasheet_filter datasheet_power
+empty :=
+space := $(empty) $(empty)
+DATASHEET_RUN := build/signoff/datasheet.sim.$(subst $(space),+,$(DATASHEET_BENCHES))/spec
+VENV := build/venv
+
+$(VENV)/bin/python:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q matplotlib numpy
+
+datasheet: $(VENV)/bin/python
+	@mkdir -p build/datasheet
+	{ cat signoff/onadem.toml && printf '%s\n' '' '[[bench]]' 'name = "datasheet_filter"' \
+		'deck = "benches/datasheet_filter.sp"' '' '[[bench]]' 'name = "datasheet_power"' \
+		'deck = "benches/datasheet_power.sp"'; } > build/datasheet/datasheet.toml
+	signoff sim build/datasheet/datasheet.toml $(DATASHEET_BENCHES) --corner tt -j 3
+	$(VENV)/bin/python tools/datasheet_plots.py --curves $(DATASHEET_RUN)
+	$(PYTHON) tools/datasheet.py --curves $(DATASHEET_RUN)
+
+# LONG RECORDS ON THE MODEL
+# records_fit fits the model to the block runs at each corner, as model_check does, and the model then
+# runs in Icarus on its own. core_dc and core_thd run beside it on the transistors as check points.
+# sweep-linearity takes about 2 minutes on three cores and thd about 30 seconds.
+RECORDS := build/records
+RECORD_CORNERS := tt:tt:1.8:27 ss_cold:ss:1.62:-20:high ss_hot:ss:1.62:85:high ff_cold:ff:1.98:-20:low
+
+$(RECORDS)/onadem_records.toml: signoff/onadem.toml
+	@mkdir -p $(RECORDS)
+	{ cat signoff/onadem.toml && printf '%s\n' '' '[[bench]]' 'name = "records_fit"' \
+		'command = "python3 tools/records.py fit"' 'cell = ["sumnet", "mult_core", "filter", "bias"]'; } > $@
+
+sweep-linearity: $(RECORDS)/onadem_records.toml $(VENV)/bin/python
+	$(SIM_CONFIG) --config $< $(RECORD_CORNERS:%=--corner %) --bench core_dc --bench records_fit \
+		--out $(RECORDS)/records_linearity.toml
+	signoff sim $(RECORDS)/records_linearity.toml core_dc records_fit -j 3
+	$(PYTHON) tools/records.py linearity --run build/signoff/records_linearity.sim.core_dc+records_fit/spec \
+		--csv runs/sweep_linearity.csv
+	$(VENV)/bin/python tools/records_plots.py linearity runs/sweep_linearity.csv doc/sweep_linearity.png
+
+thd: $(RECORDS)/onadem_records.toml $(VENV)/bin/python
+	$(SIM_CONFIG) --config $< --corner tt:tt:1.8:27 --bench core_thd --bench records_fit \
+		--out $(RECORDS)/records_thd.toml
+	signoff sim $(RECORDS)/records_thd.toml core_thd records_fit -j 3
+	$(PYTHON) tools/records.py thd --run build/signoff/records_thd.sim.core_thd+records_fit/spec --csv runs/thd.csv
+	$(VENV)/bin/python tools/records_plots.py thd runs/thd.csv doc/thd.png
 
 clean:
 	rm -rf build

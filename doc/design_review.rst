@@ -31,7 +31,8 @@ extracted wiring as wire loads.
        pins.
      - core_dc prints k, k_rs0 and load_ratio; later model_check at 200 mV with the source
      - load_ratio 0.895 at tt and 0.875 to 0.910 over the locked corners and crossings, extracted
-       core (signoff run, make crossings). model_check is not built
+       core (signoff run, make crossings). model_check at 200 mV through the bridge differs from the
+       transistors by at most 0.15 mV
    * - R2
      - The filter's PMOS inputs left their tails in triode at ss, 1.62 V, -20 C, which shunts the
        degeneration and rectifies the 200 kHz ripple.
@@ -92,13 +93,15 @@ extracted wiring as wire loads.
      - minor
      - The triode-width fault fails the row k, which runs core_dc.
      - a whole signoff run in a clean clone on eight cores
-     - not run, the model is not built
+     - model_check costs about 4.5 CPU-minutes a corner, nearly all in six transistor transients.
+       The triode-width fault fails k, which runs core_dc (faults check)
    * - R9
      - Doubling the triode-load width cuts k to about 0.4, not 0.5, because the load's CM falls too.
      - minor
      - No test expects exactly one half.
      - the triode-width fault
-     - not built, it lands with the model
+     - The triode-width fault cuts k from 3.50 to 1.16 at tt (about a third), and the row k fails at
+       every corner (faults check). No test expects one half
    * - C1
      - Bandwidth is judged only at ss_hot with high resistors. With low resistors R_T rises by about a
        third, and a core at 5.5 MHz falls to about 4.8 MHz.
@@ -115,8 +118,8 @@ extracted wiring as wire loads.
      - core_dc also prints k_pin. The model takes k_pin with R, Rs and Rr as parameters, and
        model_check repeats one point at Rs = 1 kOhm.
      - core_dc (k_pin), model_check
-     - k_pin 3.90 at tt and 3.16 to 4.88 over the locked corners and crossings, extracted core. The
-       model and model_check are not built
+     - k_pin 3.90 at tt and 3.16 to 4.88 over the locked corners and crossings, extracted core.
+       model_check at 200 mV with Rs = 1 kOhm differs from the transistors by at most 0.19 mV
    * - C3
      - The k, linearity and bandwidth rows bind on the extracted core, but core_dc and core_ac run on
        the schematic, so 150 fF of wiring per output could halve the output pole unseen.
@@ -169,14 +172,19 @@ extracted wiring as wire loads.
      - The model carries the core's compression and expansion terms, fitted at each corner from the
        core_dc grid.
      - make sweep-linearity and make thd, each with transistor check points
-     - not built, the model is not written
+     - The model carries Vx^3 Vy, Vx Vy^3 and Vx^3 Vy^3 terms fitted within 0.08 % FS. make sweep-
+       linearity gives 0.51 to 2.19 % FS on the model, within 0.10 % FS of the extracted core at 81
+       check points. make thd gives 0.51 % at 400 mVpp against 0.77 % on the transistors, so the
+       model misses a dynamic part (doc/failures.md)
    * - D5
      - At the .noise operating point the reference is zero, so the noise referred to Vx is infinite
        or meaningless.
      - minor
      - A .noise run with Vy held at 200 mV DC, labelled an estimate of what the lock-in mixes down.
      - the datasheet's noise figure, with a check that the poly resistors make noise
-     - not built, the datasheet is not written
+     - benches/noise.sp: 128 to 166 uV rms at the output over 1 Hz to 5 kHz, 2.6 to 4.0 uV/rtHz
+       referred to Vx, an estimate (runs/noise.log, extracted core). res_xhigh_po bodies are silent
+       in ngspice's .noise, so the bench puts their noise back and checks it
 
 The second reading also noted three lesser points. The layout fault needs a build step, or the
 copy keeps the old GDS. The filter's temperature-scaled runs need the headroom bench too, because

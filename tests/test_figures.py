@@ -206,9 +206,20 @@ def make_headroom(directory, worst="m1"):
     return ["headroom.dat"]
 
 
+def make_noise(directory, output=1e-6, gain=0.5, sumnet=10e-9, xhigh=100e-9, sinks=0.5e-6, stop=100e3,
+               flicker=False):
+    frequency = np.logspace(0, math.log10(stop), 20 * round(math.log10(stop)) + 1)
+    shape = 1 / np.sqrt(frequency) if flicker else np.ones_like(frequency)
+    write(directory / "noise.dat", {"frequency": frequency, "onoise": output * shape,
+                                    "inoise": output * shape / gain, "sumnet_resistor": sumnet * shape,
+                                    "xhigh_resistors": xhigh * shape, "filter_sinks": sinks * shape})
+    return ["noise.dat"]
+
+
 MAKERS = {"core_dc": make_core_dc, "core_ac": make_core_ac, "core_thd": make_core_thd,
           "mirror_loop": make_mirror_loop, "servo_loop": make_servo_loop, "cmfb_loop": make_cmfb_loop, "demod": make_demod,
-          "offset": make_offset, "quad": make_quad, "startup": make_startup, "headroom": make_headroom}
+          "offset": make_offset, "quad": make_quad, "startup": make_startup, "headroom": make_headroom,
+          "noise": make_noise}
 
 
 def extra_args(bench, directory):
@@ -474,6 +485,41 @@ def test_headroom_unpaired(tmp_path):
 def test_headroom_four_rows(tmp_path):
     write(tmp_path / "headroom.dat", {"v-sweep": [0], "vds_m1": [0.3], "vdsat_m1": [0.05]})
     fails("headroom", tmp_path, message="expected 4")
+
+
+def test_noise_white(tmp_path):
+    make_noise(tmp_path)
+    figures = passes("noise", tmp_path)
+    band = 5e3 - 1
+    assert figures["gain_vx"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["noise_uv_rms"] == pytest.approx(math.sqrt(band), rel=1e-3)
+    assert figures["density_nv_rthz"] == pytest.approx(2000, rel=1e-3)
+    assert figures["sumnet_resistor_uv_rms"] == pytest.approx(0.01 * math.sqrt(band), rel=1e-3)
+    assert figures["xhigh_resistors_uv_rms"] == pytest.approx(0.1 * math.sqrt(band), rel=1e-3)
+    assert figures["filter_sinks_uv_rms"] == pytest.approx(0.5 * math.sqrt(band), rel=1e-3)
+
+
+def test_noise_flicker(tmp_path):
+    make_noise(tmp_path, flicker=True)
+    figures = passes("noise", tmp_path)
+    assert figures["noise_uv_rms"] == pytest.approx(math.sqrt(math.log(5e3)), rel=1e-3)
+
+
+@pytest.mark.parametrize("column", ["sumnet", "xhigh"])
+def test_noise_silent_resistor(tmp_path, column):
+    make_noise(tmp_path, **{column: 0.0})
+    result = fails("noise", tmp_path, message="no noise")
+    assert "noise_uv_rms" not in result.stdout
+
+
+def test_noise_band_not_covered(tmp_path):
+    make_noise(tmp_path, stop=1e3)
+    fails("noise", tmp_path, message="does not cover")
+
+
+def test_noise_zero_gain(tmp_path):
+    make_noise(tmp_path, output=0.0)
+    fails("noise", tmp_path, message="inoise is zero")
 
 
 # RUN FOLDER

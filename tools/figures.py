@@ -16,6 +16,7 @@ GRID_EDGE = 0.199  # V, the DC grid must reach +-200 mV
 SETTLED = 100e-6  # s, shortest channel record
 WINDOW_PERIODS = 10  # of the 200 kHz ripple, the last 50 us
 HEADROOM_ROWS = 4  # sign pairs of Vx, Vy
+NOISE_BAND = (1.0, 5e3)  # Hz, the filter's pass band
 
 
 def fail(message):
@@ -369,8 +370,53 @@ def headroom(directory, args):
     report("headroom_mv", margin[row, column] * 1e3)
 
 
+def band_power(path, frequency, density, low, high):
+    """Integral of density^2 from low to high, trapezoids of density^2 f over ln f."""
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        fail(f"{path}: sweep {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not cover {low:g} Hz to {high:g} Hz")
+    log_f = np.log(frequency)
+    inside = (frequency > low) & (frequency < high)
+    points = np.concatenate([[math.log(low)], log_f[inside], [math.log(high)]])
+    weighted = np.interp(points, log_f, density ** 2) * np.exp(points)
+    return float(np.sum(np.diff(points) * (weighted[1:] + weighted[:-1]) / 2))
+
+
+def noise(directory, args):
+    path = directory / "noise.dat"
+    table = read(path, "frequency", "onoise", "inoise", "sumnet_resistor", "xhigh_resistors", "filter_sinks")
+    frequency = table["frequency"]
+    check_increasing(path, "frequency", frequency)
+    if frequency[0] <= 0:
+        fail(f"{path}: frequency must be positive")
+    for name in ("onoise", "inoise", "sumnet_resistor", "xhigh_resistors", "filter_sinks"):
+        if np.any(table[name] < 0):
+            fail(f"{path}: {name} is negative")
+    if np.any(table["inoise"] == 0):
+        fail(f"{path}: inoise is zero, the gain from Vx is undefined")
+
+    low, high = NOISE_BAND
+    output = band_power(path, frequency, table["onoise"], low, high)
+    referred = band_power(path, frequency, table["inoise"], low, high)
+    sumnet = band_power(path, frequency, table["sumnet_resistor"], low, high)
+    xhigh = band_power(path, frequency, table["xhigh_resistors"], low, high)
+    sinks = band_power(path, frequency, table["filter_sinks"], low, high)
+
+    # A silent poly resistor voids the estimate, so it prints no noise figure.
+    if sumnet <= 0:
+        fail(f"{path}: the sumnet resistor makes no noise, ngspice has silenced res_high_po")
+    if xhigh <= 0:
+        fail(f"{path}: the res_xhigh_po bodies make no noise")
+
+    report("gain_vx", table["onoise"][0] / table["inoise"][0])
+    report("noise_uv_rms", math.sqrt(output) * 1e6)
+    report("density_nv_rthz", math.sqrt(referred / (high - low)) * 1e9)
+    report("sumnet_resistor_uv_rms", math.sqrt(sumnet) * 1e6)
+    report("xhigh_resistors_uv_rms", math.sqrt(xhigh) * 1e6)
+    report("filter_sinks_uv_rms", math.sqrt(sinks) * 1e6)
+
+
 BENCHES = {bench.__name__: bench for bench in (
-    core_dc, core_ac, core_thd, mirror_loop, servo_loop, cmfb_loop, demod, offset, quad, startup, headroom)}
+    core_dc, core_ac, core_thd, mirror_loop, servo_loop, cmfb_loop, demod, offset, quad, startup, headroom, noise)}
 
 
 def main():

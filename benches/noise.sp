@@ -1,0 +1,72 @@
+noise: output noise of the channel with Vy at 200 mV DC, an estimate of what the lock-in mixes down
+.include bridge.spice
+.include ../circuits/channel.spice
+.param vydc=0.2 vxac=1
+
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 1u
+xch xp xn yp yn outp outn ibias vdd 0 channel
+
+* RES_XHIGH_PO BODY NOISE
+* The kit writes the res_xhigh_po body as a voltage-dependent resistor, which ngspice turns into a
+* silent behavioural source. Each body gets back its thermal noise from an open resistor of the
+* body's value, whose voltage drives a current of 1/R across the body. This adds no DC current
+* and no load.
+.param xhigh_sheet={sw_sky130_fd_pr__res_xhigh_po_rs}
+.param xhigh_width={1 - 0.056 + 2*sw_polycd}
+.param r_degeneration={xhigh_sheet*(1274*filter_res_scale - 0.0592)/xhigh_width}
+.param r_damping={xhigh_sheet*(3116*filter_res_scale - 0.0592)/xhigh_width}
+.param r_mid={xhigh_sheet*(340*filter_res_scale - 0.0592)/xhigh_width}
+.param r_cm={xhigh_sheet*(708*filter_res_scale - 0.0592)/xhigh_width}
+.param r_casc={xhigh_sheet*(520*filter_res_scale - 0.0592)/xhigh_width}
+
+rnoise_gm1 noise_gm1 0 {r_degeneration}
+gnoise_gm1 xch.xfilt.xbiquad.xgm1.xdegeneration.t1 xch.xfilt.xbiquad.xgm1.xdegeneration.t2 noise_gm1 0 {1/r_degeneration}
+rnoise_gm2 noise_gm2 0 {r_degeneration}
+gnoise_gm2 xch.xfilt.xbiquad.xgm2.xdegeneration.t1 xch.xfilt.xbiquad.xgm2.xdegeneration.t2 noise_gm2 0 {1/r_degeneration}
+rnoise_gm3 noise_gm3 0 {r_degeneration}
+gnoise_gm3 xch.xfilt.xbiquad.xgm3.xdegeneration.t1 xch.xfilt.xbiquad.xgm3.xdegeneration.t2 noise_gm3 0 {1/r_degeneration}
+rnoise_damping noise_damping 0 {r_damping}
+gnoise_damping xch.xfilt.xbiquad.xdamping.t1 xch.xfilt.xbiquad.xdamping.t2 noise_damping 0 {1/r_damping}
+rnoise_mid noise_mid 0 {r_mid}
+gnoise_mid xch.xfilt.xbiquad.xres_mid.t1 xch.xfilt.xbiquad.xres_mid.t2 noise_mid 0 {1/r_mid}
+rnoise_cm noise_cm 0 {r_cm}
+gnoise_cm xch.xfilt.xbiquad.xres_cm.t1 xch.xfilt.xbiquad.xres_cm.t2 noise_cm 0 {1/r_cm}
+rnoise_casc noise_casc 0 {r_casc}
+gnoise_casc xch.xfilt.xbiquad.xres_casc.t1 xch.xfilt.xbiquad.xres_casc.t2 noise_casc 0 {1/r_casc}
+
+.control
+* KLU gives wrong .noise results, so this run uses the Sparse solver.
+option sparse
+
+* res_xhigh_po can settle on a false operating point, so the common modes are printed
+op
+let core_cm = (v(xch.op) + v(xch.on)) / 2
+let output_cm = (v(outp) + v(outn)) / 2
+echo "core_cm = $&core_cm"
+echo "output_cm = $&output_cm"
+
+* One point a summary keeps every device's own spectrum in noise1.
+noise v(outp, outn) vx dec 20 1 100k 1
+setplot noise1
+let onoise = onoise_spectrum
+let inoise = inoise_spectrum
+let sumnet_resistor = onoise_r.xch.xsum.xrsxp.rbody
+let xhigh_resistors = sqrt(onoise_rnoise_gm1^2 + onoise_rnoise_gm2^2 + onoise_rnoise_gm3^2 + onoise_rnoise_damping^2 + onoise_rnoise_mid^2 + onoise_rnoise_cm^2 + onoise_rnoise_casc^2)
+
+* filter sinks and their CMFB trims, named as in the filter schematic
+let sinks_squared = 0 * onoise
+let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xsink1p.msky130_fd_pr__nfet_01v8^2
+let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xsink1n.msky130_fd_pr__nfet_01v8^2
+let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xsink2p.msky130_fd_pr__nfet_01v8^2
+let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xsink2n.msky130_fd_pr__nfet_01v8^2
+let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xtrim1p.msky130_fd_pr__nfet_01v8^2
+let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xtrim1n.msky130_fd_pr__nfet_01v8^2
+let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xtrim2p.msky130_fd_pr__nfet_01v8^2
+let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xtrim2n.msky130_fd_pr__nfet_01v8^2
+let filter_sinks = sqrt(sinks_squared)
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise inoise sumnet_resistor xhigh_resistors filter_sinks
+.endc
+.end

@@ -1,0 +1,155 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+
+import datasheet  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+
+def project(tmp_path, drawn=True):
+    """A project root with one configuration, its limits and a sign-off run of it."""
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(CASES / "datasheet_limits.toml", tmp_path / "signoff/datasheet_limits.toml")
+    config = (CASES / "datasheet_drawn.toml").read_text()
+    if not drawn:
+        config = config.split("[[cell]]")[0]
+    (tmp_path / "signoff/case.toml").write_text(config)
+    spec = tmp_path / "build/signoff/case/spec"
+    spec.mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_values.csv", spec / "values.csv")
+    shutil.copy(CASES / "datasheet_table.md", spec / "table.md")
+    return tmp_path / "signoff/case.toml", spec
+
+
+def rows(tmp_path, drawn=True):
+    config, spec = project(tmp_path, drawn)
+    return {row["name"]: row for row in datasheet.spec_rows(config, spec, tmp_path)}
+
+
+# KNOWN ANSWERS
+
+def test_margins(tmp_path):
+    table = rows(tmp_path)
+    k = table["k"]["corners"]
+    assert k["tt"][1] == pytest.approx(0.7)  # nearer the minimum
+    assert k["ss_cold"][1] == pytest.approx(0.2)  # nearer the maximum
+    assert k["ff_cold"][1] == pytest.approx(-0.3)  # below the minimum
+    assert table["power"]["corners"]["tt"][1] == pytest.approx(4.0)
+    assert table["k"]["limit"] == "2.8 to 5.2"
+    assert table["power"]["limit"] == "at most 60"
+
+
+def test_margin_both_orders():
+    spec = {"name": "k", "min": 2.8, "max": 5.2}
+    assert datasheet.margin(spec, 3.0) == pytest.approx(0.2)
+    assert datasheet.margin(spec, 5.0) == pytest.approx(0.2)
+    assert datasheet.margin(spec, 5.4) == pytest.approx(-0.2)
+    assert datasheet.margin({"name": "pm", "min": 45}, 80) == pytest.approx(35)
+
+
+def test_netlist_label_drawn(tmp_path):
+    table = rows(tmp_path)
+    assert table["k"]["source"] == datasheet.EXTRACTED
+    assert table["model"]["source"] == datasheet.MODEL
+
+
+def test_netlist_label_schematic(tmp_path):
+    table = rows(tmp_path, drawn=False)
+    assert table["k"]["source"] == datasheet.SCHEMATIC
+
+
+def test_status_and_not_measured(tmp_path):
+    table = rows(tmp_path)
+    assert table["k"]["status"] == "missed"
+    assert table["power"]["status"] == "met"
+    assert table["model"]["corners"] == {}
+    assert datasheet.row_cells(table["model"])[0] == "not measured"
+
+
+def test_row_cells(tmp_path):
+    cells = datasheet.row_cells(rows(tmp_path)["k"])
+    assert cells == ["3.50 (+0.700)", "5.00 (+0.200)", "", "2.50 (-0.300)"]
+
+
+def test_noise_log():
+    lines, records = datasheet.noise_table(CASES / "datasheet_noise.log")
+    assert records["ss_hot"]["noise_uv_rms"] == pytest.approx(166)
+    assert "| tt | 0.700 | 150 | 3.20 | 110 | 31 | 3.4 |" in lines
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("name", ["values.csv", "table.md"])
+def test_missing_table(tmp_path, name):
+    config, spec = project(tmp_path)
+    (spec / name).unlink()
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.spec_rows(config, spec, tmp_path)
+
+
+def test_missing_limits(tmp_path):
+    config, spec = project(tmp_path)
+    (tmp_path / "signoff/datasheet_limits.toml").unlink()
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.spec_rows(config, spec, tmp_path)
+
+
+def test_row_missing_from_table(tmp_path):
+    config, spec = project(tmp_path)
+    text = (spec / "table.md").read_text()
+    (spec / "table.md").write_text("\n".join(line for line in text.splitlines() if "Total power" not in line))
+    with pytest.raises(DatasheetError, match="no row 'Total power'"):
+        datasheet.spec_rows(config, spec, tmp_path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("3.5,", "3.5.1,", "not a number"),
+    ("3.5,", "nan,", "not finite"),
+    ("row,where", "name,where", "header"),
+    ("power,tt,56.0,uW,schematic", "power,tt,56.0,uW,", "empty field"),
+])
+def test_garbled_values(tmp_path, old, new, message):
+    config, spec = project(tmp_path)
+    (spec / "values.csv").write_text((spec / "values.csv").read_text().replace(old, new, 1))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.spec_rows(config, spec, tmp_path)
+
+
+def test_unknown_corner(tmp_path):
+    config, spec = project(tmp_path)
+    with (spec / "values.csv").open("a") as handle:
+        handle.write("power,ss_weird,50,uW,schematic\n")
+    row = {row["name"]: row for row in datasheet.spec_rows(config, spec, tmp_path)}["power"]
+    with pytest.raises(DatasheetError, match="not a locked corner"):
+        datasheet.row_cells(row)
+
+
+def test_noise_log_missing_corner(tmp_path):
+    text = (CASES / "datasheet_noise.log").read_text()
+    path = tmp_path / "noise.log"
+    path.write_text("\n".join(line for line in text.splitlines() if "ff_cold" not in line))
+    with pytest.raises(DatasheetError, match="ff_cold"):
+        datasheet.noise_table(path)
+
+
+def test_readme_without_ports(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text("# Onadem\n\n```\nblock diagram\n```\n\n## Use\n")
+    with pytest.raises(DatasheetError, match="Ports"):
+        datasheet.readme_parts(path)
+
+
+def test_command_fails_loudly(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "tools/datasheet.py"), "--root", str(tmp_path),
+                             "--curves", str(tmp_path / "none"), "--out", str(tmp_path / "datasheet.md")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+    assert not (tmp_path / "datasheet.md").exists()

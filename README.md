@@ -34,14 +34,14 @@ mult_core is drawn (see Layout below), and every bench of signoff/onadem.toml si
 | offset sigma (mV) | at most 10, tt, 30 samples | 5.79 |  |  |  | met |
 | CMFB phase margin (deg) | at least 45 | 79.5 | 81.2 | 79.8 | 79.5 | met |
 | start-up (us) | at most 300 | 90.9 | 91.4 | 84.7 | 97.3 | met |
-| model (% FS) | at most 3 | | | | | not built |
+| model against transistors (% FS) | at most 3 | 0.117 | 0.104 | 0.019 | 0.108 | met |
 | THD (%), stretch | at most 1, tt | 0.77 |  |  |  | met |
 | quadrature (%), stretch | at most 2 | 0.063 | 0.054 | 0.046 | 0.059 | met |
 | headroom (mV), project, schematic | at least 50 | 98.4 | 124.0 | 106.5 | 87.7 | met |
 | mirror loop phase margin (deg), project, schematic | at least 60 | 67.4 | 69.2 | 72.2 | 62.4 | met |
 | servo loop phase margin (deg), project, schematic | at least 60 | 69.0 | 71.0 | 77.3 | 72.3 | met |
 
-What is still missing or unmet is listed in signoff/pending, which CI prints. `make crossings` (runs/crossings.log) meets every row at tt with low and with high resistors, at ss, 1.62 V, 85 C with low resistors, at ff, 1.98 V, -20 C with high resistors and at ff, 1.62 V, 85 C, with the core extracted: linearity at most 2.56 % FS, k 2.87 to 4.31, bandwidth at least 5.69 MHz, mirror loop margin at least 62.8 degrees and headroom at least 58.0 mV. With the filter's resistor temperature coefficient applied as well, ss, 1.62 V, 85 C with low resistors reads 42.6 mV of headroom against the 50 mV goal, and it stays on the pending list.
+The datasheet, doc/datasheet.md (`make datasheet`), gives every row with its margin, the power by block, the source-loading law, a noise estimate and the main curves. What is still missing or unmet is listed in signoff/pending, which CI prints. `make crossings` (runs/crossings.log) meets every row at tt with low and with high resistors, at ss, 1.62 V, 85 C with low resistors, at ff, 1.98 V, -20 C with high resistors and at ff, 1.62 V, 85 C, with the core extracted: linearity at most 2.56 % FS, k 2.87 to 4.31, bandwidth at least 5.69 MHz, mirror loop margin at least 62.8 degrees and headroom at least 58.0 mV. With the filter's resistor temperature coefficient applied as well, ss, 1.62 V, 85 C with low resistors reads 42.6 mV of headroom against the 50 mV goal, and it stays on the pending list.
 
 ## Layout
 
@@ -59,6 +59,35 @@ The device bands run from top to bottom, each routed into its own horizontal met
 - the gcm taps and Rb as single-width res_high_po serpentines in a column on the right.
 
 The schematic is written finger by finger as drawn, since the models bin on finger width. `make extract` (runs/extract.log) compares the extraction with the schematic copy and prints the wiring on the sensitive nets: 72 to 77 fF on each squarer gate (the level shifters' wells and the tracks across the array), 31 to 32 fF on xa and xb, 46 to 48 fF on the mirror gates, 47 fF on S and 13 to 14 fF on op and on. The extracted core reads 5.66 MHz at ss_hot and 5.69 MHz at ss, 1.62 V, 85 C with low resistors, against 5.95 and 6.05 MHz on the schematic copy.
+
+## Model
+
+model/onadem.sv is a behavioural model of the channel in SystemVerilog with real ports. xp, xn, yp and yn are the open-circuit voltages of the bridge and reference wires, and outp, outn are the filter outputs. Each stage follows the transistors:
+
+- Each pin sees R to the other input's common mode, so the pins keep Vx R/(R+RS) and Vy R/(R+RR) of their sources, whatever the source resistance.
+- The core gives K_PIN Vx Vy of the pin voltages, plus Vx and Vy feedthrough and the terms Vx^3 Vy, Vx Vy^3 and Vx^3 Vy^3, which carry the squarers' compression and the triode loads' expansion. One pole at CORE_BW follows.
+- The filter is a state-variable biquad with FILTER_GAIN, FILTER_F0 and FILTER_Q. The output offset and common mode are added last.
+
+A fixed-step always block (10 ns) integrates the poles, and model/onadem_tb.sv drives the model in Icarus (iverilog -g2012).
+
+The parameters come from block runs at each corner, made by tools/model_check.py through signoff's own corner header and netlists, so the extracted core is simulated:
+
+- A DC grid of the channel through the bench bridge, Vx and Vy in +-200 mV in 25 mV steps, sets the core polynomial (least squares on the pin voltages) and R, taken from the pin's share of Vx through Rs.
+- An AC run from Vx with Vy at 200 mV DC gives the core bandwidth (-3 dB of op-on), and the filter's gain, f0 and Q from a fit of (outp-outn)/(op-on) up to 20 kHz.
+- An operating point at zero input gives the output common mode and offset.
+
+The model_check bench then runs the model and the transistor channel (the demod bench's 500 us transient, in-phase 100 kHz sines, Vy 200 mV) at Vx of 40, 80, 120, 160 and 200 mV with Rs = 10 kOhm, and at 200 mV with Rs = 1 kOhm. It prints err_pct_fs, the largest difference of the settled mean outputs in percent of full scale. `make model-check CORNER=ff VDD=1.98 TEMP=-20 RES=low` runs it at one point and prints the six points. A corner costs about 4.5 minutes on one core, nearly all of it in the six transients. The figures below are from `signoff sim signoff/onadem.toml model_check` at each locked corner, with the core extracted.
+
+| Corner | k_pin (1/V) | Vx^3 Vy (1/V^3) | Vx Vy^3 (1/V^3) | Vx^3 Vy^3 (1/V^5) | R (kOhm) | core bandwidth (MHz) | filter gain | f0 (kHz) | Q | output CM (mV) | err_pct_fs (% FS) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.850 | 0.221 | 0.253 | 56.2 | 97.8 | 8.00 | 0.998 | 4.99 | 0.720 | 241.7 | 0.117 |
+| ss_cold | 3.559 | -0.340 | -0.321 | 39.7 | 107.8 | 9.37 | 0.998 | 4.01 | 0.716 | 274.0 | 0.104 |
+| ss_hot | 3.761 | 0.041 | 0.058 | 37.1 | 113.8 | 5.66 | 0.997 | 3.96 | 0.724 | 269.8 | 0.019 |
+| ff_cold | 4.129 | 0.573 | 0.665 | 110.7 | 82.5 | 10.79 | 0.997 | 6.36 | 0.706 | 211.9 | 0.108 |
+
+The polynomial fits the DC grid within 0.08 % FS at every corner. The feedthrough terms and the output offset are near zero here, because the runs have no mismatch. The model reads at most 0.19 mV below the transistors, with the largest difference at 200 mV.
+
+The long records run on the model. `make sweep-linearity` steps Vx and Vy over +-200 mV in 10 mV steps at each locked corner and checks the model at the 81 points of the transistors' core_dc grid (runs/sweep_linearity.csv, doc/sweep_linearity.png). The model's largest linearity error is 1.13, 0.51, 0.71 and 2.19 % FS at tt, ss_cold, ss_hot and ff_cold, and it stays within 0.10 % FS of the extracted core at every check point. `make thd` runs Vx from 50 to 400 mVpp at 100 kHz with Vy at 200 mV DC at tt (runs/thd.csv, doc/thd.png). At 400 mVpp the model reads 0.51 % THD against 0.77 % on the transistors (core_thd). The model carries the core's DC curve only, and about a quarter of a percent of third harmonic appears in the transistors at 100 kHz alone, so the model's THD record reads low by that amount.
 
 ## Ports
 
@@ -80,11 +109,15 @@ make sim CORNER=ss VDD=1.62 TEMP=-20     # any process, supply and temperature
 make test                                # own tests, the drawn core, then signoff run on every configuration in signoff/
 make layout                              # build/gds/mult_core.gds
 make extract                             # extracted core against the schematic, runs/extract.log
+make model-check CORNER=ff               # model against transistors at one point
+make sweep-linearity                     # linearity record on the model, runs/sweep_linearity.csv
+make thd                                 # THD record on the model, runs/thd.csv
+make datasheet                           # doc/datasheet.md from the last signoff run and runs/
 ```
 
 `make sim` prints the demodulated output, its 200 kHz residue and the supply power. Every make target simulates what CI judges, so mult_core comes from its extraction wherever signoff/onadem.toml is used. The longer runs outside CI write runs/: `make crossings` (the resistor and supply crossings, and the filter with its resistor temperature coefficient), `make offset-split`, `make linearity-resistor-loads` and `make extract`. `make layout-plot` draws doc/mult_core_layout.png from the GDS.
 
-The project needs `signoff`, the sign-off command, with ngspice, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), Python 3 with NumPy and pytest, and the SKY130 PDK under PDK_ROOT. .ci/run installs what is missing and calls `make test`. Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
+The project needs `signoff`, the sign-off command, with ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), Python 3 with NumPy and pytest, and the SKY130 PDK under PDK_ROOT. .ci/run installs what is missing and calls `make test`. Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 ## Layout of the repository
 
@@ -92,9 +125,10 @@ The project needs `signoff`, the sign-off command, with ngspice, Magic, Netgen, 
 |---|---|
 | circuits/ | one subcircuit file a block, and channel.spice above them |
 | benches/ | ngspice decks, the bench bridge and the start-up windows |
+| model/ | the SystemVerilog model and its Icarus testbench |
 | layout/ | the klayout.db script that draws mult_core, and the GDS renderer |
 | tools/ | figure extraction, configuration and deck generators, the schematic copy with route resistors and wire loads |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, their input cases and the planted faults |
-| doc/ | design review, design failures and the layout picture |
+| doc/ | datasheet, design review, design failures, the layout picture and curves |
 | runs/ | logs of the runs outside CI |

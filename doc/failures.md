@@ -125,3 +125,21 @@ Each failure below was met while the first-cut channel was brought up on the sch
 - Cause: the models bin on finger width, so the drawn fingers did not behave as the single wide devices of the schematic. The bias units were drawn as 4 um fingers and the level-shifter sources as 8 um fingers, so the sources copied about a quarter less current than designed. The MIM top plate (ncomp) carried 24 fF of track that added to the mirror loop's dominant pole, and the mirror nodes carried their own wiring. Splitting the mirror units into 2.75 um fingers also raised k at low resistors, through their ratio to the 2.75/11 replica unit.
 - Fix: the schematic is written finger by finger as drawn, and every 0.5 uA PMOS unit is two 4/2 fingers, level-shifter sources included. rcomp and ccomp now sit beside their follower, which took ncomp from 24 fF to 10 fF and xa and xb from 46 fF to 31 fF. ccomp went from 10 x 10 um to 9.5 x 9.5 um, rcomp from 95 um to 110 um and Rb from 960 um to 1000 um. The extraction reads 5.66 MHz at ss_hot and 5.69 MHz at the low-resistor crossing, and linearity is at most 2.56 % FS with k from 2.87 to 4.31 over the locked corners and crossings (make extract, make crossings, signoff run). The least mirror_pm is 62.4 degrees at ff_cold (signoff/schematic.toml).
 - Attempts that were dropped: ccomp 8 to 8.5 um with rcomp 95 to 155 um kept 5.8 to 6.1 MHz but lost the mirror_pm to 56 to 59 degrees at ff_cold. ccomp 9 x 9 um read 59.4 degrees at ff_cold once the plate wiring fell to 10 fF. A fifth follower sink per half gave back 2.4 degrees for 1.8 uW. Rb 1050 um gave 1.99 % FS but k 2.73 at ff, -20 C with high resistors (runs/core_tune.log, on an edited copy of the extraction).
+
+## Model check a thousand times too large
+
+- Seen in the first model_check run at tt: err_pct_fs read 116.7.
+- Cause: the settled outputs were in mV and the full scale in V.
+- Fix: both in V, with a test that a known 1.6 mV difference reads 1 % of FS. The row reads 0.019 to 0.117 % FS at the four corners (signoff sim of model_check, extracted core).
+
+## Silent res_xhigh_po bodies in .noise
+
+- Seen in the noise bench: the filter's degeneration, damping and bias resistors gave no thermal noise.
+- Cause: the kit writes the res_xhigh_po body as a voltage-dependent resistor, which ngspice turns into a noiseless behavioural source. Only its head resistors make noise.
+- Fix: benches/noise.sp puts a noise-only source of 4kT/R across each body (an open resistor of the body's value driving its current across it, with no DC current and no load), and the bench prints no noise figure if a sumnet resistor or those bodies read zero.
+
+## Model THD low at 100 kHz
+
+- Seen in make thd: the model reads 0.51 % THD at 400 mVpp against 0.77 % from core_thd on the transistors.
+- Cause: the model carries the core's DC curve behind one pole. The transistors' own DC curve at Vy = 200 mV gives 0.52 % for the same sine, so about a quarter of a percent of third harmonic appears only at 100 kHz. It is not traced yet; the servo loop, which follows the input at DC but not at 100 kHz, is a candidate.
+- Not fixed. The THD record on the model reads low by that amount, and runs/thd.csv keeps the transistor point beside it.
