@@ -6,19 +6,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from wrdata import write  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "figures.py"
 CASES = Path(__file__).resolve().parent / "cases"
-
-
-def write(path, columns):
-    """Write columns the way ngspice wrdata does with wr_vecnames and wr_singlescale."""
-    names = list(columns)
-    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def run(bench, directory=None, *extra, env=None, cwd=ROOT):

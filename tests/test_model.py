@@ -14,17 +14,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import model_check  # noqa: E402
 from model_fit import FitError, bandwidth, divider_resistance, error_pct_fs, fit_biquad, fit_core  # noqa: E402
+from wrdata import write  # noqa: E402
 
 CORE = {"K_PIN": 4.4, "C_X": 1e-3, "C_Y": -2e-3, "C_X3Y": -2.0, "C_XY3": 1.5, "C_X3Y3": 30.0}
-
-
-def write(path, columns):
-    """Columns as ngspice wrdata writes them with wr_vecnames and wr_singlescale."""
-    names = list(columns)
-    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    lines += ["".join(f"{value: .8e} " for value in row) for row in data]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def polynomial(vx, vy, constant=1e-3):
