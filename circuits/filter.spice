@@ -36,7 +36,8 @@ xdiode_spill spill spill vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.6
 xdiode ibf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=8 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; three tail units, 0.475 uA
 xcopy_cm vcmf_mid ibf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; one tail unit
 xres_mid vcmf_mid vcmf vss sky130_fd_pr__res_xhigh_po w=1 l={340*filter_res_scale} ; middle nodes 120 mV higher, so the stacked sinks keep 50 mV at low resistors and k = 4.2
-xres_cm vcmf vss vss sky130_fd_pr__res_xhigh_po w=1 l={708*filter_res_scale} ; 0.25 V at one tail current
+xres_cm vcmf vcmf_low vss sky130_fd_pr__res_xhigh_po w=1 l={142*filter_res_scale} ; a fifth of vcmf, 0.25 V at one tail current
+xres_cm_high vcmf_low vss vss sky130_fd_pr__res_high_po w=0.35 l=1205 ; 1.13 MOhm, rises with temperature where res_xhigh_po falls, so the output sinks keep room when hot
 xcopy_sink ncasc ibf vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; one tail unit
 xres_casc ncasc nbias vss sky130_fd_pr__res_xhigh_po w=1 l={520*filter_res_scale} ; splits the middle node's room about evenly between the lower sinks and their cascodes
 xcasc_ref nbias ncasc xref vss sky130_fd_pr__nfet_01v8 w=25.6 l=8 ad=7.42 as=7.42 pd=51.78 ps=51.78 ; reference copy of a cascoded sink

@@ -40,17 +40,18 @@ extracted wiring as wire loads.
      - vcmf = 0.25 V and wide weak-inversion PMOS inputs with body tied to source.
      - headroom (project row, at least 50 mV), demod at ss_cold, and make crossings with the filter's
        resistor temperature coefficient
-     - 87.7 to 124.0 mV at the locked corners and 58.0 mV or more at the crossings, least in the
-       filter's output sinks at the low-resistor crossing (signoff/schematic.toml, make crossings).
-       With the filter lengths scaled for temperature, 93.0 to 133.5 mV at the locked corners, and
-       42.6 mV at ss, 1.62 V, 85 C with low resistors (pending)
+     - 87.8 to 123.9 mV at the locked corners and 58.4 mV or more at the crossings
+       (signoff/schematic.toml, make crossings). With the filter lengths scaled for temperature,
+       93.1 to 133.5 mV at the locked corners and 54.7 mV at ss, 1.62 V, 85 C with low resistors,
+       least in the filter's output sinks, after vcmf's resistor took a res_high_po part
+       (doc/failures.md)
    * - R3
      - Filter tail and sink mismatch reaches the output as dI/G, and the core's gate shifts see a gain
        of 8 k Vov, so the offset sigma reached 9 to 17 mV.
      - serious
      - Large long tail and sink pairs, squarer and level-shifter areas of at least 64 um^2.
      - offset (30 samples at tt), make offset-split
-     - sigma 5.79 mV with the core extracted (signoff run). On the schematic, 5.86 mV with mismatch
+     - sigma 6.11 mV with the core extracted (signoff run). On the schematic, 5.86 mV with mismatch
        in mult_core alone and 3.65 mV in the filter alone (runs/offset_mult_core.log,
        runs/offset_filter.log)
    * - R4
@@ -68,7 +69,7 @@ extracted wiring as wire loads.
      - pm_deg is read against the negative-feedback phase and is negative for positive feedback.
        t_settle_us uses fixed windows.
      - cmfb_loop, startup, and the planted sense swap in both
-     - Clean: 79.5 to 81.2 degrees, start-up 84.7 to 97.3 us with windows on core top-level nets
+     - Clean: 79.5 to 81.2 degrees, start-up 84.8 to 97.1 us with windows on core top-level nets
        only, core extracted. The planted sense swap fails both rows at every corner (faults check, 2
        of 2)
    * - R6
@@ -140,7 +141,7 @@ extracted wiring as wire loads.
        circuits that tools/loop_route.py writes with the route resistors.
      - startup and the sense swap on the extraction. A unit test keeps device probes into mult_core
        out of the startup bench
-     - startup passes at 84.7 to 97.3 us on the extraction, and the sense swap reads 500 us at every
+     - startup passes at 84.8 to 97.1 us on the extraction, and the sense swap reads 500 us at every
        corner. headroom, mirror_pm and servo_pm pass in signoff/schematic.toml. The route resistors
        live only in the schematic copy
    * - D2

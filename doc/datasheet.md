@@ -50,19 +50,19 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot 
 |---|---|---|---|---|---|---|---|---|
 | Conversion constant k at DC (4 1/V +-30%) | 1/V | 2.8 to 5.2 | 3.50 (+0.705) | 3.24 (+0.437) | 3.45 (+0.653) | 3.74 (+0.935) | extracted core | met |
 | DC linearity error over Vx and Vy in +-200 mV | % FS | at most 3 | 0.867 (+2.13) | 0.410 (+2.59) | 0.546 (+2.45) | 1.70 (+1.30) | extracted core | met |
-| Core -3 dB bandwidth from Vx, Vy at 200 mV, loaded by the filter | MHz | at least 5 |  |  | 5.66 (+0.663) |  | extracted core | met |
-| Core response peaking above its low-frequency gain (stability of its local loops) | dB | at most 1 | 0.0323 (+0.968) | 0.0205 (+0.980) | 0.0371 (+0.963) | 0.0173 (+0.983) | extracted core | met |
+| Core -3 dB bandwidth from Vx, Vy at 200 mV, loaded by the filter | MHz | at least 5 |  |  | 5.66 (+0.664) |  | extracted core | met |
+| Core response peaking above its low-frequency gain (stability of its local loops) | dB | at most 1 | 0.0323 (+0.968) | 0.0203 (+0.980) | 0.0370 (+0.963) | 0.0173 (+0.983) | extracted core | met |
 | Demodulated DC output, in-phase 200 mV 100 kHz sines, at typical | mV | 56 to 104 | 70.2 (+14.2) |  |  |  | extracted core | met |
 | Demodulated DC output, in-phase 200 mV 100 kHz sines | mV | 56 to 104 | 70.2 (+14.2) | 64.8 (+8.83) | 69.0 (+13.0) | 74.8 (+18.8) | extracted core | met |
 | Settled 200 kHz residue at the output, in-phase 200 mV 100 kHz sines | dB below FS | at least 50 | 70.9 (+20.9) | 75.3 (+25.3) | 75.0 (+25.0) | 66.2 (+16.2) | extracted core | met |
 | Total power from VDD, bias reference included | uW | at most 60 | 56.1 (+3.93) |  |  |  | extracted core | met |
-| Output offset sigma, untrimmed, fixed-seed mismatch at typical | mV | at most 10 | 5.79 (+4.21), sigma of 30 samples |  |  |  | extracted core | met |
+| Output offset sigma, untrimmed, fixed-seed mismatch at typical | mV | at most 10 | 6.11 (+3.89), sigma of 30 samples |  |  |  | extracted core | met |
 | Phase margin of each filter common-mode feedback loop | deg | at least 45 | 79.5 (+34.5) | 81.2 (+36.2) | 79.8 (+34.8) | 79.5 (+34.5) | extracted core | met |
-| Settling of bias, core and filter nodes after a 10 us supply ramp | us | at most 300 | 90.9 (+209) | 91.4 (+209) | 84.7 (+215) | 97.3 (+203) | extracted core | met |
+| Settling of bias, core and filter nodes after a 10 us supply ramp | us | at most 300 | 90.9 (+209) | 92.3 (+208) | 84.8 (+215) | 97.1 (+203) | extracted core | met |
 | Model against transistors, demodulated DC output at five Vx amplitudes from 40 to 200 mV | % FS | at most 3 | 0.117 (+2.88) | 0.104 (+2.90) | 0.0190 (+2.98) | 0.108 (+2.89) | model against extracted core | met |
 | THD at the core output, Vx 400 mVpp at 100 kHz, Vy 200 mV DC (stretch) | % | at most 1 | 0.766 (+0.234) |  |  |  | extracted core | met |
-| Output with a quadrature reference, as a share of the in-phase output (stretch) | % | at most 2 | 0.0634 (+1.94) | 0.0540 (+1.95) | 0.0458 (+1.95) | 0.0591 (+1.94) | extracted core | met |
-| Least Vds - Vdsat of the core and filter current sources, squarers, mirror inputs and filter input and sense pairs, Vx and Vy at +-200 mV | mV | at least 50 | 98.4 (+48.4) | 124 (+74.0) | 106 (+56.5) | 87.7 (+37.7) | schematic | met |
+| Output with a quadrature reference, as a share of the in-phase output (stretch) | % | at most 2 | 0.0634 (+1.94) | 0.0540 (+1.95) | 0.0458 (+1.95) | 0.0590 (+1.94) | extracted core | met |
+| Least Vds - Vdsat of the core and filter current sources, squarers, mirror inputs and filter input and sense pairs, Vx and Vy at +-200 mV | mV | at least 50 | 98.4 (+48.4) | 124 (+73.9) | 106 (+56.5) | 87.8 (+37.8) | schematic | met |
 | Phase margin of the level-shifted mirror loop in each core half | deg | at least 60 | 67.4 (+7.42) | 69.2 (+9.18) | 72.2 (+12.2) | 62.4 (+2.41) | schematic | met |
 | Phase margin of the squarer bias servo loop | deg | at least 60 | 69.0 (+8.98) | 71.0 (+11.0) | 77.3 (+17.3) | 72.3 (+12.3) | schematic | met |
 
@@ -153,17 +153,15 @@ The THD against amplitude, on the model with transistor check points (runs/thd.c
 
 | Crossing | k (1/V) | linearity (% FS) | bandwidth (MHz) | output (mV) | residue (dB) | CMFB PM (deg) | mirror PM (deg) | servo PM (deg) | headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_res_low | 4.02 | 2.22 | 7.78 |  |  | 78.6 | 63.8 | 68.7 | 76.1 |
+| tt_res_low | 4.02 | 2.22 | 7.78 |  |  | 78.6 | 63.8 | 68.7 | 76.6 |
 | tt_res_high | 3.14 | 0.287 | 8.26 |  |  | 80.4 | 68.5 | 69.5 | 120 |
-| ss_res_low | 4.31 | 2.56 | 5.69 |  |  | 78.0 | 64.3 | 77.2 | 58.0 |
+| ss_res_low | 4.31 | 2.56 | 5.69 |  |  | 78.0 | 64.3 | 77.2 | 58.4 |
 | ff_res_high | 2.87 | 0.0564 | 11.6 |  |  | 81.1 | 62.8 | 72.8 | 132 |
-| ff_hot_low_supply | 3.44 | 0.625 | 6.58 |  |  | 78.9 | 68.5 | 71.6 | 86.8 |
-| ss_cold_tc |  |  |  | 64.8 | 76.2 | 81.1 |  |  | 133 |
-| ss_hot_tc |  |  |  | 68.9 | 73.8 | 79.9 |  |  | 93.0 |
-| ff_cold_tc |  |  |  | 74.8 | 67.1 | 79.4 |  |  | 96.4 |
-| ss_res_low_tc |  |  |  | 85.9 | 64.3 | 78.3 |  |  | 42.6 |
-
-At ss_res_low_tc the headroom is 42.6 mV against the project goal of 50 mV. This crossing is unmet and stays on the pending list (signoff/pending).
+| ff_hot_low_supply | 3.44 | 0.625 | 6.57 |  |  | 78.8 | 68.5 | 71.6 | 86.9 |
+| ss_cold_tc |  |  |  | 64.8 | 76.2 | 81.3 |  |  | 133 |
+| ss_hot_tc |  |  |  | 68.9 | 73.8 | 79.8 |  |  | 93.1 |
+| ff_cold_tc |  |  |  | 74.8 | 67.1 | 79.5 |  |  | 96.3 |
+| ss_res_low_tc |  |  |  | 85.9 | 64.3 | 77.9 |  |  | 54.7 |
 
 `make extract` (runs/extract.log) compares the extracted core with the schematic copy and its wire-load estimates. The wiring capacitance on the sensitive nets is gpa 74 fF, gna 76 fF, gpb 77 fF, gnb 72 fF, xa 31 fF, xb 32 fF, ga 48 fF, gb 46 fF, s 47 fF, op 13 fF, on 14 fF.
 

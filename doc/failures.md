@@ -68,7 +68,13 @@ Each failure below was met while the first-cut channel was brought up on the sch
 - Cause: the servo holds the squarer current at the low-resistor corners, where the old bias let it fall. k now follows 1/(Iref R_b) alone and reaches 4.23 there against 3.35 before, so the middle nodes swing about 25 % more. Scaling k down cannot close it, since k at ff, 1.98 V, -20 C with high resistors is already 3.01 against the 2.8 floor. The lower sinks had only 1 mV to spare there as well, and every device in the stack is in weak inversion with Vdsat near 52 mV, so resizing does not help.
 - Fix: the middle-node tap is 340 squares instead of 170, so the middle nodes sit about 120 mV above vcmf, and the cascode resistor is 520 squares instead of 460 to split the added room between the lower sinks and their cascodes. The crossing now reads 61.0 mV, set by the output sinks at vcmf, with 72.8 mV on the trim cascodes and 65.1 mV on the lower sinks. The other crossings read 77.0 to 131.7 mV, the temperature-scaled corners 93.0 to 129.2 mV, and the locked corners 87.7 to 123.9 mV (make crossings, runs/crossings.log, and runs/filter_corners.log, schematic). The PMOS tails of gm3 and of the first CMFB, whose gates sit at the middle nodes, keep 245 mV or more.
 - The locked rows hold at the four corners (runs/filter_corners.log, schematic): demod 69.6 to 75.4 mV, residue 66.2 dB or more, 56.44 uW at tt, cmfb_pm 79.5 to 81.2 degrees, t_settle_us 84.7 to 97.4 us and the offset sigma 7.01 mV. The core bandwidth at ss_hot moved from 6.05 MHz to 6.03 MHz.
-- With the filter's resistor lengths also scaled for temperature at that crossing, the first section keeps 55.0 mV, but the output sinks read 45.4 mV (signoff sim of headroom, schematic), because vcmf itself falls to about 0.19 V there. That case is not one of the crossings, and moving vcmf would move the output common mode.
+- With the filter's res_xhigh_po lengths also scaled for temperature (ss_res_low_tc in make crossings), the output sinks then read 42.6 mV, because vcmf itself falls to 0.187 V there. vcmf was one tail current through res_xhigh_po, which loses about 8.5 % from 27 C to 85 C on top of its low corner.
+- Attempts on vcmf's resistor, headroom on the schematic (signoff sim):
+  1. 425 squares of res_xhigh_po in series with 581 um of res_high_po (w = 0.35 um), so that res_high_po, whose coefficient is +0.51e-3 /K, sets 40 % of vcmf: 46.2 mV at ss_res_low_tc, with 55.7 mV at ss, 1.62 V, 85 C with low resistors as the next worst. vcmf rose only from 0.187 V to 0.192 V there. The split left vcmf 1.4 % low at tt, and at ss a 0.35 um wide res_high_po loses about 3 % more to the poly width corner, so at ss_res_low_tc it keeps 83 % of its tt value against 76 % for res_xhigh_po, the change of the tail current included.
+  2. The same split at 80 %: 142 squares of res_xhigh_po and 1205 um of res_high_po. vcmf stays 0.247 V at tt and reads 0.202 V at ss_res_low_tc.
+- Fix: attempt 2. Headroom reads 54.7 mV at ss_res_low_tc, still on the output sinks, and the other temperature-scaled corners 93.1 to 133.5 mV. The other crossings read 58.4 to 131.7 mV and the locked corners 87.8 to 123.9 mV (signoff sim, schematic).
+- The locked rows hold at the four corners (signoff sim, extracted mult_core): demod 64.8 to 74.8 mV, residue 66.2 dB or more, 56.07 uW at tt, cmfb_pm 79.5 to 81.2 degrees, t_settle_us 84.8 to 97.1 us, and the offset sigma 6.11 mV over 30 samples at tt.
+- The output common mode is 0.245 V at tt as before. Over the crossings without the temperature scaling it spans 0.208 V to 0.285 V (0.207 V to 0.284 V before), and over the temperature-scaled corners 0.204 V to 0.272 V instead of 0.190 V to 0.294 V. At the locked corners it reads 0.214 V to 0.276 V against 0.212 V to 0.279 V before (cmfb_loop, cm_filter). The start-up windows are unchanged, since the filter's are taken from vcmf.
 
 ## Bench offset ignored in the transient
 
