@@ -19,13 +19,13 @@ SIM_CONFIG := $(PYTHON) tools/sim_config.py
 .PHONY: sim model-check test unit schematic layout layout-plot signoff extract crossings offset-split linearity-resistor-loads datasheet sweep-linearity thd clean
 
 # WHOLE CHANNEL AT ONE POINT
-sim:
+sim: layout
 	@mkdir -p build/sim
 	$(SIM_CONFIG) --corner sim:$(CORNER):$(VDD):$(TEMP):$(RES) --bench demod --out build/sim/sim.toml
 	signoff sim build/sim/sim.toml demod --corner sim
 
 # MODEL AGAINST TRANSISTORS AT ONE POINT
-model-check:
+model-check: layout
 	@mkdir -p build/model_check
 	$(SIM_CONFIG) --corner model:$(CORNER):$(VDD):$(TEMP):$(RES) --bench model_check \
 		--out build/model_check/model_check.toml
@@ -38,7 +38,7 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# blocks of signoff/schematic.toml, with the loops' route resistors and the wire-load estimates
+# blocks of signoff/schematic.toml, with the loops' route resistors and the drawn core's wiring as wire loads
 schematic:
 	$(PYTHON) tools/loop_route.py --source circuits --out build/schematic
 
@@ -66,7 +66,7 @@ CROSSINGS := tt_res_low:tt:1.8:27:low tt_res_high:tt:1.8:27:high ss_res_low:ss:1
 TEMPERATURE_CORNERS := ss_cold_tc:ss:1.62:-20:high ss_hot_tc:ss:1.62:85:high ff_cold_tc:ff:1.98:-20:low \
 	ss_res_low_tc:ss:1.62:85:low
 
-crossings: schematic
+crossings: layout schematic
 	@mkdir -p build/crossings runs
 	$(SIM_CONFIG) $(CROSSINGS:%=--corner %) --bench core_dc --bench core_ac --bench cmfb_loop \
 		--out build/crossings/crossings.toml
@@ -147,7 +147,7 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q matplotlib numpy
 
-datasheet: $(VENV)/bin/python
+datasheet: layout $(VENV)/bin/python
 	@mkdir -p build/datasheet
 	{ cat signoff/onadem.toml && printf '%s\n' '' '[[bench]]' 'name = "datasheet_filter"' \
 		'deck = "benches/datasheet_filter.sp"' '' '[[bench]]' 'name = "datasheet_power"' \
@@ -168,7 +168,7 @@ $(RECORDS)/onadem_records.toml: signoff/onadem.toml
 	{ cat signoff/onadem.toml && printf '%s\n' '' '[[bench]]' 'name = "records_fit"' \
 		'command = "python3 tools/records.py fit"' 'cell = ["sumnet", "mult_core", "filter", "bias"]'; } > $@
 
-sweep-linearity: $(RECORDS)/onadem_records.toml $(VENV)/bin/python
+sweep-linearity: $(RECORDS)/onadem_records.toml layout $(VENV)/bin/python
 	$(SIM_CONFIG) --config $< $(RECORD_CORNERS:%=--corner %) --bench core_dc --bench records_fit \
 		--out $(RECORDS)/records_linearity.toml
 	signoff sim $(RECORDS)/records_linearity.toml core_dc records_fit -j 3
@@ -176,7 +176,7 @@ sweep-linearity: $(RECORDS)/onadem_records.toml $(VENV)/bin/python
 		--csv runs/sweep_linearity.csv
 	$(VENV)/bin/python tools/records_plots.py linearity runs/sweep_linearity.csv doc/sweep_linearity.png
 
-thd: $(RECORDS)/onadem_records.toml $(VENV)/bin/python
+thd: $(RECORDS)/onadem_records.toml layout $(VENV)/bin/python
 	$(SIM_CONFIG) --config $< --corner tt:tt:1.8:27 --bench core_thd --bench records_fit \
 		--out $(RECORDS)/records_thd.toml
 	signoff sim $(RECORDS)/records_thd.toml core_thd records_fit -j 3
