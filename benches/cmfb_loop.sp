@@ -47,7 +47,8 @@ xservo2b out2p out2n x2.vcmf x2.control2 servo
 * CLOSED FILTER
 * The filter itself, to compare its output common mode with the broken loops.
 ibf0 ibf0 0 dc 0.475u
-x0 cm cm out0p out0n ibf0 vdd 0 filter
+x0 cm cm out0p out0n ibf0 vdd enb0 vdd 0 filter
+venb0 enb0 0 0
 cload0p out0p 0 1p
 cload0n out0n 0 1p
 

@@ -5,7 +5,7 @@ core_ac: core response from Vx through the bench bridge, Vy at 200 mV DC, loaded
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 1u
-xch xp xn yp yn outp outn ibias vdd 0 channel
+xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 .control
 save xch.op xch.on

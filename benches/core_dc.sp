@@ -4,7 +4,7 @@ core_dc: DC grid of Vx, Vy through the bench bridge, core loaded by the filter
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 1u
-xch xp xn yp yn outp outn ibias vdd 0 channel
+xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 .control
 save xch.op xch.on xp xn yp yn vx_in vy_in

@@ -5,7 +5,7 @@ core_thd: core output THD, Vx 400 mVpp at 100 kHz, Vy 200 mV DC
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 1u
-xch xp xn yp yn outp outn ibias vdd 0 channel
+xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 .control
 save xch.op xch.on

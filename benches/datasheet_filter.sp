@@ -5,7 +5,7 @@ datasheet_filter: filter response driven by the core, Vx through the bench bridg
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 1u
-xch xp xn yp yn outp outn ibias vdd 0 channel
+xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 .control
 save xch.op xch.on outp outn

@@ -13,8 +13,8 @@ ibias vdd_reference ibias dc 1u
 * The channel's wire loads carry no DC current and are left out.
 xsum xp xn yp yn sp sn dp dn 0 sumnet
 xcore sp sn dp dn op on ibc vdd_core 0 mult_core
-xfilt op on outp outn ibf vdd_filter 0 filter
-xbias ibias ibc ibf vdd_reference 0 bias
+xfilt op on outp outn ibf vdd_reference enb vdd_filter 0 filter
+xbias ibias ibc ibf vdd_reference enb vdd_reference 0 bias
 
 .control
 save vdd_core vdd_core#branch vdd_filter#branch vdd_reference#branch

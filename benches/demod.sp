@@ -5,7 +5,7 @@ demod: whole channel, in-phase 200 mV 100 kHz sines
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 1u
-xch xp xn yp yn outp outn ibias vdd 0 channel
+xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 .control
 save outp outn vdd vdd#branch

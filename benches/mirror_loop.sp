@@ -4,7 +4,7 @@ mirror_loop: loop gain of the level-shifted mirror loop in each core half
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 1u
-xch xp xn yp yn outp outn ibias vdd 0 channel
+xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 * LOOP INJECTION
 * Each loop is opened at the route resistor from x to the follower gate, with the other half's

@@ -5,7 +5,7 @@ noise: output noise of the channel with Vy at 200 mV DC, an estimate of what the
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 1u
-xch xp xn yp yn outp outn ibias vdd 0 channel
+xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 * RES_XHIGH_PO BODY NOISE
 * The kit writes the res_xhigh_po body as a voltage-dependent resistor, which ngspice turns into a

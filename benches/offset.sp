@@ -4,7 +4,7 @@ offset: whole channel at zero input
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 1u
-xch xp xn yp yn outp outn ibias vdd 0 channel
+xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 .control
 save outp outn

@@ -4,7 +4,7 @@ servo_loop: loop gain of the squarer bias servo
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 1u
-xch xp xn yp yn outp outn ibias vdd 0 channel
+xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 * LOOP INJECTION
 * The loop runs from vctl through the VCRs to s and the replica squarer, back to vctl. It is opened

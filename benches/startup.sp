@@ -4,7 +4,7 @@ startup: 10 us supply ramp, inputs at Vicm, ibias arriving 20 us after the ramp
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 ibias vdd ibias dc 0 pwl(0 0 30u 0 31u 1u)
-xch xp xn yp yn outp outn ibias vdd 0 channel
+xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 .control
 * Inside mult_core only the nets of its top level are read, which keep their names in an extraction.

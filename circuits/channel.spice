@@ -1,8 +1,8 @@
-.subckt channel xp xn yp yn outp outn ibias vdd vss
+.subckt channel xp xn yp yn outp outn ibias en vdd vss
 xsum xp xn yp yn sp sn dp dn vss sumnet
 xcore sp sn dp dn op on ibc vdd vss mult_core
-xfilt op on outp outn ibf vdd vss filter
-xbias ibias ibc ibf vdd vss bias
+xfilt op on outp outn ibf en enb vdd vss filter
+xbias ibias ibc ibf en enb vdd vss bias
 
 * WIRE LOADS
 * block-to-block routes, about 100 um of metal each

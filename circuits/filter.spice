@@ -72,6 +72,11 @@ xcap2p outp vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54 ; 3.4 pF differential with 
 xcap2n outn vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 .ends biquad
 
-.subckt filter inp inn outp outn ibf vdd vss
+.subckt filter inp inn outp outn ibf en enb vdd vss
 xbiquad inp inn outp outn ibf vdd vss midp midn midp midn outp outn biquad
+
+* POWER-DOWN
+xpark ibf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; every PMOS copy off
+xclamp_p outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; outputs held at vss
+xclamp_n outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends filter

@@ -101,7 +101,7 @@ def deck(circuits=ROOT / "circuits"):
         "",
         "vdd vdd 0 {vdd}",
         "ibias vdd ibias dc 1u",
-        "xch xp xn yp yn outp outn ibias vdd 0 channel",
+        "xch xp xn yp yn outp outn ibias vdd vdd 0 channel",
         "",
         ".control",
     ]

@@ -44,7 +44,7 @@ def tag(amplitude, rs):
 
 def channel_lines(header, netlist):
     return [f".include {header}", f".include {netlist}", f".include {BRIDGE}", f".include {CHANNEL}", "",
-            "vdd vdd 0 {vdd}", "ibias vdd ibias dc 1u", "xch xp xn yp yn outp outn ibias vdd 0 channel", "",
+            "vdd vdd 0 {vdd}", "ibias vdd ibias dc 1u", "xch xp xn yp yn outp outn ibias vdd vdd 0 channel", "",
             ".control", "set wr_singlescale", "set wr_vecnames",
             f"alterparam rs={RS:g}", f"alterparam rr={RR:g}"]
 
