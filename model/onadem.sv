@@ -24,6 +24,10 @@ module onadem #(
     // OUTPUT
     parameter real VOUT_CM = 0.25,     // V
     parameter real VOUT_OFFSET = 0.0,  // V, differential at zero input
+    parameter real VOUT_CM_TAU = 20e3, // ns, output common mode after en rises
+
+    // POWER-DOWN
+    parameter real PD_LEVEL = 0.0,     // V, both outputs while en is low
 
     parameter real STEP = 10.0         // ns
 ) (
@@ -31,6 +35,7 @@ module onadem #(
     input  real xn,
     input  real yp,
     input  real yn,
+    input  logic en,                   // high for on
     output real outp,
     output real outn
 );
@@ -39,11 +44,13 @@ module onadem #(
     localparam real DT = STEP * 1e-9;
     localparam real CORE_DECAY = 1.0 - $exp(-2.0 * PI * CORE_BW * DT);  // exact step of one pole
     localparam real FILTER_W0 = 2.0 * PI * FILTER_F0;
+    localparam real CM_DECAY = 1.0 - $exp(-STEP / VOUT_CM_TAU);
 
     real vx, vy;        // differential pin voltages
     real product;       // core output at DC
     real core;          // core output behind its pole
     real band, low;     // filter integrator states
+    real vcm;           // output common mode
     real vout;
 
     // SOURCES BEHIND THEIR RESISTANCES
@@ -57,22 +64,32 @@ module onadem #(
 
     // CORE POLE AND FILTER
     // The filter is a state-variable biquad, integrated semi-implicitly, which stays stable
-    // for FILTER_W0 * DT far below one.
+    // for FILTER_W0 * DT far below one. The channel starts settled. In power-down every state
+    // is cleared and the outputs sit at PD_LEVEL, so after en rises the channel wakes from rest.
     initial begin
         core = 0.0;
         band = 0.0;
         low = 0.0;
+        vcm = VOUT_CM;
     end
 
     always #(STEP) begin
-        core = core + (product - core) * CORE_DECAY;
-        band = band + DT * FILTER_W0 * (FILTER_GAIN * core - low - band / FILTER_Q);
-        low = low + DT * FILTER_W0 * band;
+        if (en === 1'b1) begin
+            core = core + (product - core) * CORE_DECAY;
+            band = band + DT * FILTER_W0 * (FILTER_GAIN * core - low - band / FILTER_Q);
+            low = low + DT * FILTER_W0 * band;
+            vcm = vcm + (VOUT_CM - vcm) * CM_DECAY;
+        end else begin
+            core = 0.0;
+            band = 0.0;
+            low = 0.0;
+            vcm = PD_LEVEL;
+        end
     end
 
     // OUTPUT
-    assign vout = low + VOUT_OFFSET;
-    assign outp = VOUT_CM + vout / 2.0;
-    assign outn = VOUT_CM - vout / 2.0;
+    assign vout = (en === 1'b1) ? low + VOUT_OFFSET : 0.0;
+    assign outp = vcm + vout / 2.0;
+    assign outn = vcm - vout / 2.0;
 
 endmodule

@@ -13,6 +13,7 @@ module onadem_tb;
     parameter real STOP = 500e3;       // ns
     parameter real WINDOW = 50e3;      // ns, ten periods of the 200 kHz residue
     parameter real STEP = 10.0;        // ns
+    parameter real EN_RISE = 0.0;      // ns, en is low before it
 
     // MODEL, SET PER CORNER FROM THE BLOCK RUNS
     parameter real R = 97.5e3;
@@ -30,10 +31,13 @@ module onadem_tb;
     parameter real FILTER_Q = 0.707;
     parameter real VOUT_CM = 0.25;
     parameter real VOUT_OFFSET = 0.0;
+    parameter real VOUT_CM_TAU = 20e3;
+    parameter real PD_LEVEL = 0.0;
 
     localparam real PI = 3.14159265358979;
 
     real xp, xn, yp, yn, outp, outn;
+    logic en;
     real phase;
     real sum = 0.0;
     real sum_cm = 0.0;
@@ -44,9 +48,18 @@ module onadem_tb;
         .K_PIN(K_PIN), .C_X(C_X), .C_Y(C_Y), .C_X3Y(C_X3Y), .C_XY3(C_XY3), .C_X3Y3(C_X3Y3),
         .CORE_BW(CORE_BW),
         .FILTER_GAIN(FILTER_GAIN), .FILTER_F0(FILTER_F0), .FILTER_Q(FILTER_Q),
-        .VOUT_CM(VOUT_CM), .VOUT_OFFSET(VOUT_OFFSET),
+        .VOUT_CM(VOUT_CM), .VOUT_OFFSET(VOUT_OFFSET), .VOUT_CM_TAU(VOUT_CM_TAU), .PD_LEVEL(PD_LEVEL),
         .STEP(STEP)
-    ) dut (.xp(xp), .xn(xn), .yp(yp), .yn(yn), .outp(outp), .outn(outn));
+    ) dut (.xp(xp), .xn(xn), .yp(yp), .yn(yn), .en(en), .outp(outp), .outn(outn));
+
+    // ENABLE
+    initial begin
+        en = EN_RISE <= 0.0;
+        if (EN_RISE > 0.0) begin
+            #(EN_RISE);
+            en = 1'b1;
+        end
+    end
 
     // BRIDGE AND REFERENCE SOURCES
     // Updated half a step off the model's own step, so the two blocks never race.

@@ -32,10 +32,13 @@ module records_tb;
     parameter real FILTER_Q = 0.707;
     parameter real VOUT_CM = 0.25;
     parameter real VOUT_OFFSET = 0.0;
+    parameter real VOUT_CM_TAU = 20e3;
+    parameter real PD_LEVEL = 0.0;
 
     localparam real PI = 3.14159265358979;
 
     real xp, xn, yp, yn, outp, outn;
+    logic en = 1'b1;
     real vx, vy;
     integer i, j;
 
@@ -44,9 +47,9 @@ module records_tb;
         .K_PIN(K_PIN), .C_X(C_X), .C_Y(C_Y), .C_X3Y(C_X3Y), .C_XY3(C_XY3), .C_X3Y3(C_X3Y3),
         .CORE_BW(CORE_BW),
         .FILTER_GAIN(FILTER_GAIN), .FILTER_F0(FILTER_F0), .FILTER_Q(FILTER_Q),
-        .VOUT_CM(VOUT_CM), .VOUT_OFFSET(VOUT_OFFSET),
+        .VOUT_CM(VOUT_CM), .VOUT_OFFSET(VOUT_OFFSET), .VOUT_CM_TAU(VOUT_CM_TAU), .PD_LEVEL(PD_LEVEL),
         .STEP(STEP)
-    ) dut (.xp(xp), .xn(xn), .yp(yp), .yn(yn), .outp(outp), .outn(outn));
+    ) dut (.xp(xp), .xn(xn), .yp(yp), .yn(yn), .en(en), .outp(outp), .outn(outn));
 
     task drive(input real x, input real y);
         xp = VICM + x / 2.0;

@@ -90,6 +90,25 @@ def test_model_demodulates_in_phase_sines(tmp_path):
     assert vout == pytest.approx(36.0, abs=0.05)
 
 
+def test_model_holds_the_power_down_level_while_en_is_low(tmp_path):
+    vout, vcm = simulate(tmp_path, VX_AMP=0.1, VY_AMP=0.2, K_PIN=4.0, PD_LEVEL=0.03, VOUT_OFFSET=2e-3,
+                         EN_RISE=1e6)
+    assert vout == 0.0
+    assert vcm == pytest.approx(30.0, abs=1e-9)
+
+
+def test_model_settles_after_en_rises(tmp_path):
+    setting = dict(VX_AMP=0.1, VY_AMP=0.2, R=90e3, RS=10e3, RR=0.0, K_PIN=4.0, STOP=700e3, PD_LEVEL=0.03)
+    vout, vcm = simulate(tmp_path, EN_RISE=200e3, **setting)
+    assert vout == pytest.approx(36.0, abs=0.05)
+    assert vcm == pytest.approx(250.0, abs=0.01)
+
+    # Woken 30 us before the window, the filter and the common mode are still on their way.
+    vout, vcm = simulate(tmp_path, EN_RISE=620e3, **setting)
+    assert vout < 30.0
+    assert 30.0 < vcm < 245.0
+
+
 # FITS
 
 def test_fit_core_recovers_known_coefficients(tmp_path):
