@@ -38,9 +38,11 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# blocks of signoff/schematic.toml, with the loops' route resistors and the drawn core's wiring as wire loads
-schematic:
-	$(PYTHON) tools/loop_route.py --source circuits --out build/schematic
+# blocks of signoff/schematic.toml, with the loops' route resistors and the wiring of the drawn
+# core's extraction as wire loads
+schematic: layout
+	signoff extract signoff/mult_core.toml mult_core
+	$(PYTHON) tools/loop_route.py --source circuits --out build/schematic --extracted build/extracted/mult_core.spice
 
 # DRAWN CORE
 # KLayout's Python draws it; the GDS stays under build/

@@ -189,8 +189,56 @@ xload op on rep vgt ibc vss vdd core_load
 """
 
 
+WIRE = {net: (30 + number) * 1e-15 for number, net in enumerate(loop_route.WIRE_NETS)}
+HALF_WIRE = {"ncomp": 10e-15}
+
+
+def routed(text=JOINED):
+    return loop_route.route(text, WIRE, HALF_WIRE)
+
+
+def extraction(half_a=6.0, half_b=4.0):
+    """An extracted core whose wiring on each net is known: 30 fF + 1 fF per place in WIRE_NETS."""
+    lines = [".subckt mult_core sp sn dp dn op on ibc vdd vss"]
+    for number, net in enumerate(loop_route.WIRE_NETS):
+        lines.append(f"C{number}a {net} vss {20 + number}f")
+        lines.append(f"C{number}b op {net} 10f")
+    lines += [f"C20 xhalfa_ncomp vss {half_a}f", "C21 xhalfa_ncomp xhalfa_ncomp 3f",
+              f"C22 xhalfb_ncomp vss {half_b}f", "C23 op on 5f", ".ends mult_core"]
+    return "\n".join(lines) + "\n"
+
+
+def test_loop_route_reads_the_extracted_wiring():
+    loads, half_loads = loop_route.extracted_loads(extraction())
+    assert loads == pytest.approx(WIRE, abs=1e-20)
+    assert list(loads) == list(loop_route.WIRE_NETS)
+    assert half_loads == pytest.approx({"ncomp": 6e-15})
+
+
+def test_loop_route_takes_the_larger_half_in_either_order():
+    assert loop_route.extracted_loads(extraction(6.0, 4.0))[1]["ncomp"] == pytest.approx(6e-15)
+    assert loop_route.extracted_loads(extraction(4.0, 6.0))[1]["ncomp"] == pytest.approx(6e-15)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("C3a gnb vss 23f", "C3a gnb vss 23q"), "unknown unit"),
+    (("gnb", "gnd"), "no capacitor on gnb"),
+    (("C22 xhalfb_ncomp vss", "C22 xhalfb_plate vss"), "no capacitor on xhalfb_ncomp"),
+])
+def test_loop_route_refuses_a_broken_extraction(change, message):
+    text = extraction()
+    assert change[0] in text
+    with pytest.raises(loop_route.RouteError, match=message):
+        loop_route.extracted_loads(text.replace(*change))
+
+
+def test_loop_route_refuses_an_empty_extraction():
+    with pytest.raises(loop_route.RouteError, match="no capacitor in the netlist"):
+        loop_route.extracted_loads(".subckt mult_core op on\n.ends\n")
+
+
 def test_loop_route_splits_joined_halves():
-    lines = loop_route.route(JOINED).splitlines()
+    lines = routed().splitlines()
     half_a = "xhalfa sp sn s xa xfa ga gpa gna op rep ibc nbias vdd vss core_half ; half A"
     assert half_a in lines
     assert "xhalfb dp dn s xb xfb gb gpb gnb on rep ibc nbias vdd vss core_half" in lines
@@ -199,7 +247,7 @@ def test_loop_route_splits_joined_halves():
 
 
 def test_loop_route_opens_the_servo_at_the_vcr_gates():
-    lines = loop_route.route(JOINED).splitlines()
+    lines = routed().splitlines()
     assert "xvcra s vctl_gate vfs vss core_vcr" in lines
     assert "xvcrb s vctl_gate vfs vss core_vcr" in lines
     assert "rw_vctl vctl vctl_gate 50" in lines
@@ -207,21 +255,21 @@ def test_loop_route_opens_the_servo_at_the_vcr_gates():
 
 
 def test_loop_route_adds_every_wire_load_once():
-    lines = loop_route.route(JOINED).splitlines()
+    lines = routed().splitlines()
     loads = [line.partition(";")[0].split() for line in lines if line.startswith("cw_") and "ncomp" not in line]
-    assert len(loads) == len(loop_route.WIRE_LOADS) == 12
-    assert ["cw_gpa", "gpa", "vss", "74f"] in loads and ["cw_s", "s", "vss", "47f"] in loads
-    assert ["cw_vctl", "vctl", "vss", "45f"] in loads
+    assert len(loads) == len(loop_route.WIRE_NETS) == 12
+    assert ["cw_gpa", "gpa", "vss", "30.0f"] in loads and ["cw_s", "s", "vss", "36.0f"] in loads
+    assert ["cw_vctl", "vctl", "vss", "39.0f"] in loads
     assert all(lines.index(line) < lines.index(".ends mult_core") for line in lines if line.startswith("cw_"))
     assert lines.index(".ends core_half") < min(lines.index(line) for line in lines if line.startswith("cw_")
                                                  and not line.startswith("cw_ncomp"))
 
 
 def test_loop_route_loads_the_mim_plate_inside_each_half():
-    lines = loop_route.route(JOINED).splitlines()
+    lines = routed().splitlines()
     plate = [line for line in lines if line.startswith("cw_ncomp")]
-    assert len(plate) == len(loop_route.HALF_LOADS) == 1
-    assert plate[0].partition(";")[0].split() == ["cw_ncomp", "ncomp", "vss", "10f"]
+    assert len(plate) == len(loop_route.HALF_NETS) == 1
+    assert plate[0].partition(";")[0].split() == ["cw_ncomp", "ncomp", "vss", "10.0f"]
     assert lines.index("xccomp ncomp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10") < lines.index(plate[0])
     assert lines.index(plate[0]) + 1 == lines.index(".ends core_half")
 
@@ -230,11 +278,11 @@ def test_loop_route_on_the_present_core():
     text = (ROOT / "circuits" / "mult_core.spice").read_text()
     assert not any(line.split()[0][0] in "rcl" for line in text.splitlines()
                    if line.strip() and not line.startswith(("*", ".")))
-    routed = loop_route.route(text).splitlines()
+    lines = routed(text).splitlines()
     for half in ("a", "b"):
-        assert f"rw_x{half} x{half} xf{half} 50" in routed
-    assert "rw_vctl vctl vctl_gate 50" in routed
-    assert sum(line.startswith("cw_") for line in routed) == len(loop_route.WIRE_LOADS) + len(loop_route.HALF_LOADS)
+        assert f"rw_x{half} x{half} xf{half} 50" in lines
+    assert "rw_vctl vctl vctl_gate 50" in lines
+    assert sum(line.startswith("cw_") for line in lines) == len(loop_route.WIRE_NETS) + len(loop_route.HALF_NETS)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -252,7 +300,7 @@ def test_loop_route_on_the_present_core():
 ])
 def test_loop_route_fails_loudly(change, message):
     with pytest.raises(loop_route.RouteError, match=message):
-        loop_route.route(JOINED.replace(*change))
+        routed(JOINED.replace(*change))
 
 
 def test_loop_route_writes_every_cell(tmp_path):
@@ -260,19 +308,29 @@ def test_loop_route_writes_every_cell(tmp_path):
     source.mkdir()
     (source / "mult_core.spice").write_text(JOINED)
     (source / "filter.spice").write_text(NETLIST)
-    result = run("tools/loop_route.py", "--source", str(source), "--out", str(tmp_path / "out"))
+    extracted = tmp_path / "mult_core_extracted.spice"
+    extracted.write_text(extraction())
+    command = ("tools/loop_route.py", "--source", str(source), "--out", str(tmp_path / "out"),
+               "--extracted", str(extracted))
+    result = run(*command)
     assert result.returncode == 0, result.stderr
-    routed = (tmp_path / "out" / "mult_core.spice").read_text()
-    assert "rw_xa xa xfa 50" in routed and "rw_vctl vctl vctl_gate 50" in routed and "cw_gpa gpa vss 74f" in routed
+    text = (tmp_path / "out" / "mult_core.spice").read_text()
+    assert "rw_xa xa xfa 50" in text and "rw_vctl vctl vctl_gate 50" in text and "cw_gpa gpa vss 30.0f" in text
+    assert "cw_ncomp ncomp vss 6.0f" in text
     assert (tmp_path / "out" / "filter.spice").read_text().endswith(NETLIST)
 
     (source / "mult_core.spice").write_text(JOINED.replace("xhalfb", "xother"))
-    result = run("tools/loop_route.py", "--source", str(source), "--out", str(tmp_path / "out"))
+    result = run(*command)
     assert result.returncode != 0 and "one instance xhalfb" in result.stderr
 
     (source / "mult_core.spice").unlink()
-    result = run("tools/loop_route.py", "--source", str(source), "--out", str(tmp_path / "out"))
+    result = run(*command)
     assert result.returncode != 0 and "no such file" in result.stderr
+
+    (source / "mult_core.spice").write_text(JOINED)
+    extracted.unlink()
+    result = run(*command)
+    assert result.returncode != 0 and "no such extraction" in result.stderr
 
 
 # RESISTOR LOADS

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Copy the circuits for the schematic configuration, with the loop-break route resistors and
-the drawn core's extracted wiring as wire loads put into mult_core."""
+the wiring capacitance of the drawn core's extraction as wire loads put into mult_core."""
 
 import argparse
 import re
+import sys
+from pathlib import Path
 
 import circuit_copy
+import net_caps
 
 ROUTE_OHMS = 50
 HALVES = ("a", "b")
@@ -15,32 +18,37 @@ SERVO_NET = "vctl"
 SERVO_GATES = "vctl_gate"
 SERVO_INSTANCES = ("xvcra", "xvcrb")
 
-# net, capacitance to vss, origin
-# The wiring that the drawn core's extraction puts on each net, coupling counted as if to vss
-# (make extract, runs/extract.log).
-WIRE_LOADS = [
-    ("gpa", "74f", "level-shifter n-wells and the tracks across the squarer array"),
-    ("gna", "76f", ""),
-    ("gpb", "77f", ""),
-    ("gnb", "71f", ""),
-    ("ga", "48f", ""),
-    ("gb", "46f", ""),
-    ("s", "47f", ""),
-    ("rep", "28f", ""),
-    ("vgt", "68f", ""),
-    ("vctl", "45f", ""),
-    ("xa", "31f", ""),
-    ("xb", "32f", ""),
-]
+# Nets of mult_core's top level that carry the drawn core's wiring, coupling counted as if to vss.
+WIRE_NETS = ("gpa", "gna", "gpb", "gnb", "ga", "gb", "s", "rep", "vgt", "vctl", "xa", "xb")
 
-# Nets inside core_half, loaded once in the subcircuit so that both halves carry them.
-HALF_LOADS = [
-    ("ncomp", "10f", "MIM top plate fringe to its bottom plate"),
-]
+# Nets inside core_half, loaded once in the subcircuit so that both halves carry them. The
+# extraction names them after each half's instance, and the larger half is taken.
+HALF_NETS = ("ncomp",)
 
 
 class RouteError(Exception):
     pass
+
+
+def extracted_loads(text):
+    """Wiring capacitance in F of WIRE_NETS and HALF_NETS from an extracted mult_core netlist."""
+    try:
+        elements = net_caps.capacitors(text)
+    except ValueError as error:
+        raise RouteError(f"extraction: {error}")
+    wanted = list(WIRE_NETS) + [f"xhalf{half}_{net}" for net in HALF_NETS for half in HALVES]
+    seen = {net for first, second, _ in elements for net in (first, second)}
+    missing = [net for net in wanted if net not in seen]
+    if missing:
+        raise RouteError(f"extraction: no capacitor on {' '.join(missing)}")
+    totals = net_caps.net_totals(elements, wanted)
+    loads = {net: totals[net] for net in WIRE_NETS}
+    half_loads = {net: max(totals[f"xhalf{half}_{net}"] for half in HALVES) for net in HALF_NETS}
+    return loads, half_loads
+
+
+def farads(value):
+    return f"{value * 1e15:.1f}f"
 
 
 def body_range(lines, cell="mult_core"):
@@ -77,7 +85,7 @@ def check_unused(lines, body, net):
         raise RouteError(f"net {net} is already used in mult_core: {lines[used[0]].strip()}")
 
 
-def route(text):
+def route(text, loads, half_loads):
     """mult_core with its route resistors and wire loads, from a core that holds neither."""
     lines = text.splitlines(keepends=True)
     body = body_range(lines)
@@ -111,24 +119,21 @@ def route(text):
 
     # WIRE LOADS
     present = {net for index in body for net in nets(lines[index])}
-    missing = [net for net, _, _ in WIRE_LOADS if net not in present]
+    missing = [net for net in loads if net not in present]
     if missing:
         raise RouteError(f"no net {' '.join(missing)} in mult_core for its wire load")
-    loads = "* WIRE LOADS\n"
-    for net, value, origin in WIRE_LOADS:
-        loads += f"cw_{net} {net} vss {value}" + (f" ; {origin}" if origin else "") + "\n"
+    wire = "* WIRE LOADS\n" + "".join(f"cw_{net} {net} vss {farads(value)}\n" for net, value in loads.items())
 
     # HALF LOADS
     half = body_range(lines, "core_half")
     present = {net for index in half for net in nets(lines[index])}
-    missing = [net for net, _, _ in HALF_LOADS if net not in present]
+    missing = [net for net in half_loads if net not in present]
     if missing:
         raise RouteError(f"no net {' '.join(missing)} in core_half for its wire load")
-    half_loads = "".join(f"cw_{net} {net} vss {value}" + (f" ; {origin}" if origin else "") + "\n"
-                         for net, value, origin in HALF_LOADS)
+    half_wire = "".join(f"cw_{net} {net} vss {farads(value)}\n" for net, value in half_loads.items())
 
-    inserts[body.stop - 1] = inserts.get(body.stop - 1, "") + loads
-    inserts[half.stop - 1] = half_loads
+    inserts[body.stop - 1] = inserts.get(body.stop - 1, "") + wire
+    inserts[half.stop - 1] = half_wire
     for index in sorted(inserts, reverse=True):
         lines.insert(index + 1, inserts[index])
     return "".join(lines)
@@ -138,11 +143,22 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--source", default="circuits")
     parser.add_argument("--out", default="build/schematic")
+    parser.add_argument("--extracted", default="build/extracted/mult_core.spice",
+                        help="the drawn core's extraction, whose wiring becomes the wire loads")
     args = parser.parse_args()
 
-    circuit_copy.write(args.source, args.out, "loop_route.py", route, RouteError)
+    extracted = Path(args.extracted)
+    if not extracted.is_file():
+        sys.exit(f"loop_route.py: {extracted}: no such extraction (make schematic extracts the core first)")
+    try:
+        loads, half_loads = extracted_loads(extracted.read_text())
+    except RouteError as error:
+        sys.exit(f"loop_route.py: {extracted}: {error}")
+
+    circuit_copy.write(args.source, args.out, "loop_route.py", lambda text: route(text, loads, half_loads), RouteError)
     print(f"loop_route.py: {args.out}/ written, mult_core with rw_xa, rw_xb and rw_{SERVO_NET} of {ROUTE_OHMS} Ohm "
-          f"and {len(WIRE_LOADS) + len(HALF_LOADS)} wire loads")
+          f"and the wiring of {extracted} on " + " ".join(f"{net} {farads(value)}" for net, value in
+                                                         {**loads, **half_loads}.items()))
 
 
 if __name__ == "__main__":
