@@ -68,7 +68,7 @@ model/onadem.sv is a behavioural model of the channel in SystemVerilog with real
 - The core gives K_PIN Vx Vy of the pin voltages, plus Vx and Vy feedthrough and the terms Vx^3 Vy, Vx Vy^3 and Vx^3 Vy^3, which carry the squarers' compression and the triode loads' expansion. One pole at CORE_BW follows.
 - The filter is a state-variable biquad with FILTER_GAIN, FILTER_F0 and FILTER_Q. The output offset and common mode are added last.
 
-A fixed-step always block (10 ns) integrates the poles, and model/onadem_tb.sv drives the model in Icarus (iverilog -g2012).
+A fixed-step always block (10 ns) integrates the poles, and model/onadem_tb.sv drives the model in Icarus (iverilog -g2012). While en is low the states are cleared and both outputs sit at PD_LEVEL (0 V, as the clamps hold them). After en rises the response starts from rest and the output common mode relaxes to its settled value with VOUT_CM_TAU (20 us, set by hand rather than fitted).
 
 The parameters come from block runs at each corner, made by tools/model_check.py through signoff's own corner header and netlists, so the extracted core is simulated:
 
@@ -97,6 +97,7 @@ The long records run on the model. `make sweep-linearity` steps Vx and Vy over +
 | yp, yn | in | 0.10 V to 0.30 V | reference sine, Vy up to +-200 mV |
 | outp, outn | out | common mode 0.25 V | demodulated DC, full scale 160 mV, drives 1 pF |
 | ibias | in | 1 uA into the pin | bias reference |
+| en | in | vss or vdd | high runs the channel; low powers it down, with outp and outn clamped to vss |
 | vdd, vss | supply | 1.62 V to 1.98 V | |
 
 k is defined through the bench bridge, with 10 kOhm of source per x wire and 1 kOhm per y wire. The sumnet then keeps about 0.90 of the pin gain, and core_dc also prints k at the pins (k_pin, 3.90 at tt on the extracted core) and with no source resistance (k_rs0).
