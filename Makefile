@@ -42,14 +42,22 @@ unit:
 schematic:
 	$(PYTHON) tools/loop_route.py --source circuits --out build/schematic
 
-# DRAWN CORE
-# KLayout's Python draws it; the GDS stays under build/
+# DRAWN BLOCKS
+# KLayout's Python draws them; the GDS stays under build/
+DRAWN := mult_core sumnet bias
+
 layout:
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/mult_core.py
+	@for cell in $(DRAWN); do \
+		echo "$(PYTHON_EXE) layout/$$cell.py"; \
+		$(PYTHON_EXE) layout/$$cell.py || exit 1; \
+	done
 
+# bias is one long row, so its picture is a wide strip
 layout-plot: layout
 	$(PYTHON_EXE) layout/render.py build/gds/mult_core.gds doc/mult_core_layout.png
+	$(PYTHON_EXE) layout/render.py build/gds/sumnet.gds doc/sumnet_layout.png
+	$(PYTHON_EXE) layout/render.py build/gds/bias.gds doc/bias_layout.png --width 1800 --height 220
 
 signoff: schematic layout
 	@for config in $(CONFIGS); do \
@@ -82,19 +90,27 @@ crossings: layout schematic
 	  signoff sim build/crossings/crossings_tc_schematic.toml headroom -j $(JOBS); } | tee runs/crossings.log
 
 # Extracted core against the schematic with its wire-load estimates, and the wiring capacitance
-# that the drawing puts on the core's sensitive nets.
+# that each drawing puts on its sensitive nets.
 EXTRACT_CORNERS := tt:tt:1.8:27 ss_hot:ss:1.62:85:high ss_res_low:ss:1.62:85:low
 CORE_NETS := gpa gna gpb gnb xa xb ga gb s op on
+SUMNET_NETS := xp xn yp yn sp sn dp dn
+BIAS_NETS := ibias ibc ibf ref
 
 extract: layout schematic
 	@mkdir -p build/extract runs
 	signoff extract signoff/mult_core.toml mult_core
+	signoff extract signoff/sumnet.toml sumnet
+	signoff extract signoff/bias.toml bias
 	$(SIM_CONFIG) $(EXTRACT_CORNERS:%=--corner %) --bench core_dc --bench core_ac \
 		--out build/extract/core_extracted.toml
 	$(SIM_CONFIG) --schematic 'build/schematic/{cell}.spice' $(EXTRACT_CORNERS:%=--corner %) \
 		--bench core_dc --bench core_ac --out build/extract/core_schematic.toml
 	{ echo "wiring capacitance of build/extracted/mult_core.spice (fF)" && \
 	  $(PYTHON) tools/net_caps.py build/extracted/mult_core.spice $(CORE_NETS) && \
+	  echo "wiring capacitance of build/extracted/sumnet.spice (fF)" && \
+	  $(PYTHON) tools/net_caps.py build/extracted/sumnet.spice $(SUMNET_NETS) && \
+	  echo "wiring capacitance of build/extracted/bias.spice (fF)" && \
+	  $(PYTHON) tools/net_caps.py build/extracted/bias.spice $(BIAS_NETS) && \
 	  signoff sim build/extract/core_extracted.toml core_dc core_ac -j $(JOBS) && \
 	  signoff sim build/extract/core_schematic.toml core_dc core_ac -j $(JOBS); } | tee runs/extract.log
 

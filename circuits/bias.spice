@@ -13,20 +13,18 @@ xsw_p ibias enb ref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 xpark_ref ref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copies off in power-down
 
 * REFERENCE
-* long device, WL 80 um2, so the copies match to about 0.3 %
+* Long devices, WL 80 um2, so the copies match to about 0.3 %. Each is drawn as two 2/20 fingers,
+* interdigitated with the copies, and stays one instance here because the start-up bench reads
+* xmcore and xmfilt_b by name.
 xmref ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CORE, 1 uA
 xmcore ibc ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpark_core ibc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the core's PMOS units off in power-down
 
-* FILTER, 0.5 uA
-* two reference units in series give half the current
+* FILTER, ABOUT 0.47 uA
+* Two reference units in series give 0.46 to 0.48 of the reference over the corners, not one half,
+* because the upper unit's source sits above the substrate. The filter's tail units are sized for it.
 xmfilt_a ibf ref filt_mid vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfilt_b filt_mid ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* WIRE LOADS
-cw_ibias ibias vss 20f
-cw_ibc ibc vss 30f
-cw_ibf ibf vss 30f
 .ends bias

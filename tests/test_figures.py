@@ -208,10 +208,33 @@ def make_noise(directory, output=1e-6, gain=0.5, sumnet=10e-9, xhigh=100e-9, sin
     return ["noise.dat"]
 
 
+IDEAL_SUMNET = {"sdiff": (0.5, 0.5), "ddiff": (0.5, -0.5)}
+
+
+def make_sumnet(directory, weights=None):
+    """Each sweep moves its own pin and leaves a small curved residue on the other pin, so the
+    fit must separate them."""
+    weights = {**IDEAL_SUMNET, **(weights or {})}
+    levels = np.linspace(-0.18, 0.18, 9)
+    residue = 2e-3 + 0.05 * levels ** 2
+    for sweep, (vxpin, vypin) in {"vx": (levels, residue), "vy": (-residue, 0.95 * levels)}.items():
+        columns = {"v-sweep": levels / 0.9, "vxpin": vxpin, "vypin": vypin}
+        for output, (from_vx, from_vy) in weights.items():
+            columns[output] = from_vx * vxpin + from_vy * vypin + 1e-3
+        write(directory / f"sumnet_{sweep}.dat", columns)
+    return ["sumnet_vx.dat", "sumnet_vy.dat"]
+
+
+def make_bias(directory, reference=1e-6, core=1.0, filter_copy=0.47):
+    write(directory / "bias_copies.dat", {"i_bias": [reference], "i_core": [core * 1e-6],
+                                          "i_filter": [filter_copy * 1e-6]})
+    return ["bias_copies.dat"]
+
+
 MAKERS = {"core_dc": make_core_dc, "core_ac": make_core_ac, "core_thd": make_core_thd,
           "mirror_loop": make_mirror_loop, "servo_loop": make_servo_loop, "cmfb_loop": make_cmfb_loop, "demod": make_demod,
           "offset": make_offset, "quad": make_quad, "startup": make_startup, "headroom": make_headroom,
-          "noise": make_noise}
+          "noise": make_noise, "sumnet_weights": make_sumnet, "bias_copies": make_bias}
 
 
 def extra_args(bench, directory):
@@ -512,6 +535,95 @@ def test_noise_band_not_covered(tmp_path):
 def test_noise_zero_gain(tmp_path):
     make_noise(tmp_path, output=0.0)
     fails("noise", tmp_path, message="inoise is zero")
+
+
+def test_sumnet_weights_ideal(tmp_path):
+    make_sumnet(tmp_path)
+    figures = passes("sumnet_weights", tmp_path)
+    assert figures["sdiff_from_vx"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["sdiff_from_vy"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["ddiff_from_vx"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["ddiff_from_vy"] == pytest.approx(-0.5, abs=1e-9)
+    assert figures["weight_err_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["feedthrough_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_sumnet_weights_one_error(tmp_path):
+    make_sumnet(tmp_path, {"sdiff": (0.502, 0.5)})
+    figures = passes("sumnet_weights", tmp_path)
+    assert figures["weight_err_pct"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["vx_feedthrough_pct"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["vy_feedthrough_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["feedthrough_pct"] == pytest.approx(0.4, rel=1e-6)
+
+
+@pytest.mark.parametrize("s_from_vx, d_from_vy, vx_alone, vy_alone", [
+    (0.5015, -0.5005, 0.3, 0.1), (0.5005, -0.5015, 0.1, 0.3)])
+def test_sumnet_weights_worst_either_order(tmp_path, s_from_vx, d_from_vy, vx_alone, vy_alone):
+    make_sumnet(tmp_path, {"sdiff": (s_from_vx, 0.5), "ddiff": (0.5, d_from_vy)})
+    figures = passes("sumnet_weights", tmp_path)
+    assert figures["vx_feedthrough_pct"] == pytest.approx(vx_alone, rel=1e-6)
+    assert figures["vy_feedthrough_pct"] == pytest.approx(vy_alone, rel=1e-6)
+    assert figures["feedthrough_pct"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["weight_err_pct"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_sumnet_weights_vy_not_inverted(tmp_path):
+    make_sumnet(tmp_path, {"ddiff": (0.5, 0.5)})
+    figures = passes("sumnet_weights", tmp_path)
+    assert figures["weight_err_pct"] == pytest.approx(200, rel=1e-6)
+    assert figures["vy_feedthrough_pct"] == pytest.approx(200, rel=1e-6)
+
+
+def test_sumnet_weights_double_gain(tmp_path):
+    make_sumnet(tmp_path, {"sdiff": (1.0, 1.0), "ddiff": (1.0, -1.0)})
+    figures = passes("sumnet_weights", tmp_path)
+    assert figures["weight_err_pct"] == pytest.approx(100, rel=1e-6)
+    assert figures["feedthrough_pct"] == pytest.approx(0, abs=1e-6)
+
+
+def test_sumnet_weights_sweep_moves_its_pin(tmp_path):
+    make_sumnet(tmp_path)
+    path = tmp_path / "sumnet_vy.dat"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    column = header.index("vypin")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "1.0e-3"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    fails("sumnet_weights", tmp_path, message="vypin is not strictly increasing")
+
+
+def test_bias_copies(tmp_path):
+    make_bias(tmp_path, core=1.012, filter_copy=0.47)
+    figures = passes("bias_copies", tmp_path)
+    assert figures["core_ratio"] == pytest.approx(1.012, rel=1e-6)
+    assert figures["filter_ratio"] == pytest.approx(0.47, rel=1e-6)
+    assert figures["copy_err_pct"] == pytest.approx(1.2, rel=1e-5)
+
+
+@pytest.mark.parametrize("core, filter_copy", [(1.0, 0.47 * 0.985), (0.985, 0.47 * 1.012)])
+def test_bias_copies_worst_either_copy(tmp_path, core, filter_copy):
+    make_bias(tmp_path, reference=2e-6, core=2 * core, filter_copy=2 * filter_copy)
+    figures = passes("bias_copies", tmp_path)
+    assert figures["copy_err_pct"] == pytest.approx(1.5, rel=1e-5)
+
+
+def test_bias_copies_filter_at_full_reference(tmp_path):
+    make_bias(tmp_path, filter_copy=0.94)
+    assert passes("bias_copies", tmp_path)["copy_err_pct"] == pytest.approx(100, rel=1e-6)
+
+
+def test_bias_copies_core_reversed(tmp_path):
+    make_bias(tmp_path, core=-1.0)
+    assert passes("bias_copies", tmp_path)["copy_err_pct"] == pytest.approx(200, rel=1e-6)
+
+
+@pytest.mark.parametrize("reference", [0.0, -1e-6])
+def test_bias_copies_no_reference(tmp_path, reference):
+    make_bias(tmp_path, reference=reference)
+    fails("bias_copies", tmp_path, message="no current into the ibias pin")
 
 
 # RUN FOLDER

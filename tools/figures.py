@@ -415,8 +415,58 @@ def noise(directory, args):
     report("filter_sinks_uv_rms", math.sqrt(sinks) * 1e6)
 
 
+# s and d take half of each pin voltage, d with Vy inverted
+SUMNET_WEIGHTS = {"sdiff": (0.5, 0.5), "ddiff": (0.5, -0.5)}
+SUMNET_SWEEPS = {"vx": "vxpin", "vy": "vypin"}
+FILTER_COPY = 0.47  # ibf over ibias, the series pair's ratio at tt that the filter's tail units are sized for
+
+
+def sumnet_weights(directory, args):
+    columns = ("vxpin", "vypin", *SUMNET_WEIGHTS)
+    runs = []
+    for sweep, swept in SUMNET_SWEEPS.items():
+        path = directory / f"sumnet_{sweep}.dat"
+        table = read(path, *columns)
+        check_increasing(path, swept, table[swept], count=3)
+        runs.append(table)
+    joined = {name: np.concatenate([table[name] for table in runs]) for name in columns}
+
+    # least squares on both sweeps, so each pin's weight is free of the other's residue
+    basis = np.column_stack([joined["vxpin"], joined["vypin"], np.ones_like(joined["vxpin"])])
+    weights = {}
+    for output in SUMNET_WEIGHTS:
+        solution, *_ = np.linalg.lstsq(basis, joined[output], rcond=None)
+        weights[output] = solution[:2]
+        report(f"{output}_from_vx", solution[0])
+        report(f"{output}_from_vy", solution[1])
+
+    # a Vx or Vy alone reaches the core output as the difference of the squares of s and d
+    (sx, sy), (dx, dy) = weights["sdiff"], weights["ddiff"]
+    vx_alone, vy_alone = abs(sx - dx) / 0.5 * 100, abs(sy + dy) / 0.5 * 100
+    report("vx_feedthrough_pct", vx_alone)
+    report("vy_feedthrough_pct", vy_alone)
+    report("feedthrough_pct", max(vx_alone, vy_alone))
+    worst = max(abs(weight - ideal) / abs(ideal)
+                for output, ideals in SUMNET_WEIGHTS.items() for weight, ideal in zip(weights[output], ideals))
+    report("weight_err_pct", worst * 100)
+
+
+def bias_copies(directory, args):
+    path = directory / "bias_copies.dat"
+    table = read(path, "i_bias", "i_core", "i_filter")
+    reference = table["i_bias"][-1]
+    if reference <= 0:
+        fail(f"{path}: no current into the ibias pin ({reference:g} A)")
+    core = table["i_core"][-1] / reference
+    filter_copy = table["i_filter"][-1] / reference
+    report("core_ratio", core)
+    report("filter_ratio", filter_copy)
+    report("copy_err_pct", max(abs(core - 1), abs(filter_copy / FILTER_COPY - 1)) * 100)
+
+
 BENCHES = {bench.__name__: bench for bench in (
-    core_dc, core_ac, core_thd, mirror_loop, servo_loop, cmfb_loop, demod, offset, quad, startup, headroom, noise)}
+    core_dc, core_ac, core_thd, mirror_loop, servo_loop, cmfb_loop, demod, offset, quad, startup, headroom, noise,
+    sumnet_weights, bias_copies)}
 
 
 def main():

@@ -149,3 +149,21 @@ Each failure below was met while the first-cut channel was brought up on the sch
 - Seen in make thd: the model reads 0.51 % THD at 400 mVpp against 0.77 % from core_thd on the transistors.
 - Cause: the model carries the core's DC curve behind one pole. The transistors' own DC curve at Vy = 200 mV gives 0.52 % for the same sine, so about a quarter of a percent of third harmonic appears only at 100 kHz. It is not traced yet; the servo loop, which follows the input at DC but not at 100 kHz, is a candidate.
 - Not fixed. The THD record on the model reads low by that amount, and runs/thd.csv keeps the transistor point beside it.
+
+## Summing-network implants too close
+
+- Seen in KLayout's DRC of sumnet: 9 errors each of rpm.2 (0.84 um) and psdm.1 (0.38 um) between neighbouring resistors.
+- Cause: each serpentine carries its own rpm, psdm and npc, 0.2 um and 0.11 um about its poly, so two resistors 0.48 um apart left slivers of 0.08 um between their implants.
+- Fix: one rpm, psdm and npc over the whole row, dummies included. Both decks and LVS pass.
+
+## Bias columns 5 nm too close
+
+- Seen in the DRC of bias: m2.2 (0.14 um) between the strip columns and the gate column of every 0.5 um switch, 12 in KLayout and 160 in Magic, and off-grid vias where a bulk column stood halfway between a strip and a gate head.
+- Cause: a via 0.13 um from the strip's edge put the 0.28 um met2 column 0.135 um from the gate's column. The halfway point was not rounded to the 5 nm grid.
+- Fix: the via stands 0.125 um from the strip's edge, and the bulk column is rounded to the grid.
+
+## Filter copy at 0.47 of the reference
+
+- Seen in bias_copies on the schematic and the extraction: ibf/ibias is 0.470 at tt, 0.462 at ss_hot and 0.478 at ff_cold, where the schematic's comment promised one half.
+- Cause: the upper unit of the series pair has its source at filt_mid and its bulk at vss, so its threshold rises. With the upper unit's bulk on its own source the same bench reads 0.513.
+- Fix: none in the circuit, since the filter's tail units are sized for about 0.47 uA (its "three tail units, 0.475 uA"). The comment now gives the ratio, and the bias_copies row holds ibf/ibias within 3 % of 0.47 at tt, ss_hot and ff_cold (0.08, 1.69 and 1.66 %).
