@@ -23,10 +23,10 @@ INPUTS = ("xp", "xn", "yp", "yn")
 
 
 def tracks(nets, top):
-    """Horizontal met3 tracks from top downwards, one a net."""
-    ys = {}
+    """Horizontal met3 tracks from top downwards, one a net, as (net, y)."""
+    ys = []
     for net in nets:
-        ys[net] = top - TRACK // 2
+        ys.append((net, top - TRACK // 2))
         top -= TRACK + TRACK_GAP
     return ys
 
@@ -57,26 +57,36 @@ def build():
         rect(top, layer, -margin, -head - margin, right + margin, segment + head + margin)
 
     # CHANNELS
-    # outputs above the row, inputs below it, every track across the whole row so that the four
-    # outputs, and the four inputs, carry the same wiring
-    output_y = tracks(OUTPUTS, segment + head + CHANNEL_GAP + len(OUTPUTS) * (TRACK + TRACK_GAP) - TRACK_GAP)
-    input_y = tracks(INPUTS, -head - CHANNEL_GAP)
-    drawn = {}
-    for net, y in list(output_y.items()) + list(input_y.items()):
-        drawn[net] = rect(top, MET3, -500, y - TRACK // 2, right + 500, y + TRACK // 2)
+    # Outputs above the row and inputs below it, every track across the whole row, so that the four
+    # outputs, and the four inputs, carry the same wiring. A vss track closes each channel at both
+    # ends, since an outer track with one neighbour reads 3 fF less than an inner one.
+    output_channel = ("vss",) + OUTPUTS + ("vss",)
+    input_channel = ("vss",) + INPUTS + ("vss",)
+    output_top = segment + head + CHANNEL_GAP + len(output_channel) * (TRACK + TRACK_GAP) - TRACK_GAP
+    channel = tracks(output_channel, output_top) + tracks(input_channel, -head - CHANNEL_GAP)
+    drawn, shields = {}, []
+    for net, y in channel:
+        track = rect(top, MET3, -500, y - TRACK // 2, right + 500, y + TRACK // 2)
+        if net == "vss":
+            shields.append(y)
+        else:
+            drawn[net] = track
+    track_y = {net: y for net, y in channel if net != "vss"}
     for name, start, finish in ROW:
         first, last = ends[name]
-        column(top, centre(first), [first], input_y[start], COLUMN)
-        column(top, centre(last), [last], output_y[finish], COLUMN)
+        column(top, centre(first), [first], track_y[start], COLUMN)
+        column(top, centre(last), [last], track_y[finish], COLUMN)
 
     # SUBSTRATE TAP
-    # below the inputs, each dummy tied to it by a met1 bar down its segment
-    tap_y = min(input_y.values()) - TRACK // 2 - TAP_GAP - 410
+    # below the inputs, each dummy tied to it by a met1 bar down its segment, which also takes the
+    # vss tracks
+    tap_y = min(y for _, y in channel) - TRACK // 2 - TAP_GAP - 410
     tap = substrate_tap(top, -500, right + 500, tap_y)
     for placed in dummies:
-        low, high = placed["ends"]
-        middle = centre(low)
-        rect(top, MET1, middle - 200, tap.top - 100, middle + 200, high.top)
+        middle = centre(placed["ends"][0])
+        bar = rect(top, MET1, middle - 200, tap.top - 100, middle + 200, output_top)
+        for y in shields:
+            column(top, middle, [bar], y, COLUMN)
 
     # LABELS
     for net in OUTPUTS + INPUTS:

@@ -167,3 +167,9 @@ Each failure below was met while the first-cut channel was brought up on the sch
 - Seen in bias_copies on the schematic and the extraction: ibf/ibias is 0.470 at tt, 0.462 at ss_hot and 0.478 at ff_cold, where the schematic's comment promised one half.
 - Cause: the upper unit of the series pair has its source at filt_mid and its bulk at vss, so its threshold rises. With the upper unit's bulk on its own source the same bench reads 0.513.
 - Fix: none in the circuit, since the filter's tail units are sized for about 0.47 uA (its "three tail units, 0.475 uA"). The comment now gives the ratio, and the bias_copies row holds ibf/ibias within 3 % of 0.47 at tt, ss_hot and ff_cold (0.08, 1.69 and 1.66 %).
+
+## Uneven wiring on the summing network's pairs
+
+- Seen in make extract: the outer track of each channel carried about 3 fF less than the inner ones, 11.4 against 14.8 fF on xp and xn, and 11.6 against 14.8 fF on sp and sn.
+- Cause: an outer track has a neighbour on one side only, and coupling to a neighbour counts in full.
+- Fix: a vss track closes each channel at both ends, tied to the dummies' bars. Every port now reads 14.8 to 15.3 fF.
