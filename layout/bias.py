@@ -60,9 +60,10 @@ def build():
 
     # DEVICE ROW
     x, drops, wells, kind_before = 0, [], [], "nfet"
-    row = [(entry, False) for entry in mirror_row()] + [(entry, entry[5] not in entry[3]) for entry in SWITCHES]
-    for (name, kind, (w, l), strips, gate, bulk), dummies in row:
-        item = mos(layout, name, kind, w, l, dummies=dummies, dummy_l=l)
+    switches = {entry[0] for entry in SWITCHES}
+    for name, kind, (w, l), strips, gate, bulk in mirror_row() + SWITCHES:
+        own_dummies = name in switches and bulk not in strips
+        item = mos(layout, name, kind, w, l, dummies=own_dummies, dummy_l=l)
         box = item[0].bbox()
         if kind != kind_before:
             x += WELL_GAP

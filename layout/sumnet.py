@@ -15,7 +15,8 @@ TAP_GAP = 1200      # last track to the substrate tap
 
 # The row holds every pair symmetrically about its middle, so each output's two resistors share
 # one centroid. The x resistor of sp and dp stands to the left and that of sn and dn to the right,
-# which gives s and d the same gain from Vx under a linear gradient, so no Vx^2 term is left.
+# which gives s and d the same gain from Vx, and from Vy, under a linear gradient along the row, so
+# neither input alone leaves a square term.
 ROW = [("rsxp", "xp", "sp"), ("rsyn", "yn", "sn"), ("rdxp", "xp", "dp"), ("rdyp", "yp", "dn"),
        ("rdxn", "xn", "dn"), ("rdyn", "yn", "dp"), ("rsxn", "xn", "sn"), ("rsyp", "yp", "sp")]
 OUTPUTS = ("sp", "sn", "dp", "dn")
