@@ -53,11 +53,11 @@ layout:
 		$(PYTHON_EXE) layout/$$cell.py || exit 1; \
 	done
 
-# bias is one long row, so its picture is a wide strip
+# bias is twice as wide as it is high, and so is its picture
 layout-plot: layout
 	$(PYTHON_EXE) layout/render.py build/gds/mult_core.gds doc/mult_core_layout.png
 	$(PYTHON_EXE) layout/render.py build/gds/sumnet.gds doc/sumnet_layout.png
-	$(PYTHON_EXE) layout/render.py build/gds/bias.gds doc/bias_layout.png --width 1800 --height 220
+	$(PYTHON_EXE) layout/render.py build/gds/bias.gds doc/bias_layout.png --width 1000 --height 500
 
 signoff: schematic layout
 	@for config in $(CONFIGS); do \

@@ -1,12 +1,13 @@
 import klayout.db as db
 
-from devices import GRID, MET3, NWELL, centre, column, label, mos, place, rect
+from devices import MET3, NWELL, centre, column, label, mos, place, rect
 
 # SIZES (um)
 UNIT = (2, 20)  # a finger of the reference and of its copies, two a device, which LVS merges into its 4/20
 
 # POWER-DOWN SWITCHES
-# name, kind, finger (w, l), strips (drain first), gate, bulk
+# name, kind, finger (w, l), strips (drain first), gate, bulk. A switch whose bulk is on neither
+# strip gets dummies of its own, as a 0.5 um gate leaves no room for the tap's column.
 SWITCHES = [
     ("xpark_ref", "nfet", (1, 0.5), ["ref", "vss"], "enb", "vss"),
     ("xsw_n", "nfet", (2, 0.5), ["ibias", "ref"], "en", "vss"),
@@ -31,8 +32,7 @@ LABELS = ("ibias", "ibc", "ibf", "en", "enb", "vdd", "vss", "ref")
 # The reference (r), the core copy (c) and the filter's series pair (a over b) stand in the order
 # a r c b b c r a, so that every device has its centroid in the middle of the row, and dummies close
 # it. Every finger has its own diffusion island of the same shape, since no two neighbours share a
-# net. A switch whose bulk is on neither strip gets dummies of its own, as a 0.5 um gate leaves no
-# room for the tap's column.
+# net.
 DEVICES = {  # strips (drain first), gate, instance
     "a": (["ibf", "filt_mid"], "ref", "xmfilt_a"),
     "r": (["ref", "vss"], "ref", "xmref"),
@@ -58,18 +58,31 @@ def build():
     layout.dbu = 0.001
     top = layout.create_cell("bias")
 
-    # DEVICE ROW
-    x, drops, wells, kind_before = 0, [], [], "nfet"
-    switches = {entry[0] for entry in SWITCHES}
-    for name, kind, (w, l), strips, gate, bulk in mirror_row() + SWITCHES:
-        own_dummies = name in switches and bulk not in strips
-        item = mos(layout, name, kind, w, l, dummies=own_dummies, dummy_l=l)
+    # MIRROR ROW
+    # Every unit stands upright, its strips across the row, with its gate head and tap to its right,
+    # and takes four columns: drain, source, gate and bulk.
+    x, drops = 0, []
+    for name, kind, (w, l), strips, gate, bulk in mirror_row():
+        item = mos(layout, name, kind, w, l)
+        box = item[0].bbox().transformed(db.Trans(1, False, 0, 0))
+        placed = place(top, item, x - box.left, -box.bottom, upright=True)
+        x += box.width() + CELL_GAP
+
+        drain, source = placed["strips"]
+        drops.append((strips[0], drain.left + COLUMN, [drain]))
+        drops.append((strips[1], source.right - COLUMN, [source]))
+        drops.append((gate, centre(placed["gates"][0]), [placed["gates"][0]]))
+        drops.append((bulk, centre(placed["bulk"]), [placed["bulk"]]))
+
+    # SWITCHES
+    wells, kind_before = [], "nfet"
+    for name, kind, (w, l), strips, gate, bulk in SWITCHES:
+        item = mos(layout, name, kind, w, l, dummies=bulk not in strips, dummy_l=l)
         box = item[0].bbox()
-        if kind != kind_before:
-            x += WELL_GAP
-        placed = place(top, item, x - box.left, 0)
+        x += WELL_GAP if kind != kind_before else 0
+        placed = place(top, item, x - box.left, -box.bottom)
         if kind == "pfet":
-            wells.append(item[0].bbox_per_layer(layout.layer(*NWELL)).moved(x - box.left, 0))
+            wells.append(item[0].bbox_per_layer(layout.layer(*NWELL)).moved(x - box.left, -box.bottom))
         x += box.width() + CELL_GAP
         kind_before = kind
 
@@ -83,8 +96,7 @@ def build():
         head = placed["gates"][0]
         drops.append((gate, centre(head), [head]))
         if bulk not in strips:
-            free = placed["spare"][0].left if placed["spare"] else (left.right + centre(head)) // 2 // GRID * GRID
-            drops.append((bulk, free, [placed["bulk"]]))
+            drops.append((bulk, placed["spare"][0].left, [placed["bulk"]]))
 
     # one well over the pfets, whose bulks are all vdd
     merged = db.Box()

@@ -262,9 +262,14 @@ def column(cell, x, terminals, target, width):
     rect(cell, MET2, x - width // 2, min(ys) - 185, x + width // 2, max(ys) + 185)
 
 
-def place(cell, item, x, y, mirror=False, reverse=False):
+def place(cell, item, x, y, mirror=False, reverse=False, upright=False):
+    """An instance of a device at x, y and its terminals moved with it. upright turns it a quarter
+    turn anticlockwise, so that a MOS has its gates across the row and its heads to the right."""
     device, terminals = item
-    trans = db.Trans(2, not mirror, x, y) if reverse else db.Trans(0, mirror, x, y)
+    if upright:
+        trans = db.Trans(1, mirror, x, y)
+    else:
+        trans = db.Trans(2, not mirror, x, y) if reverse else db.Trans(0, mirror, x, y)
     cell.insert(db.CellInstArray(device.cell_index(), trans))
     moved = {}
     for key, value in terminals.items():

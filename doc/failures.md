@@ -160,7 +160,7 @@ Each failure below was met while the first-cut channel was brought up on the sch
 
 - Seen in the DRC of bias: m2.2 (0.14 um) between the strip columns and the gate column of every 0.5 um switch, 12 in KLayout and 160 in Magic, and off-grid vias where a bulk column stood halfway between a strip and a gate head.
 - Cause: a via 0.13 um from the strip's edge put the 0.28 um met2 column 0.135 um from the gate's column. The halfway point was not rounded to the 5 nm grid.
-- Fix: the via stands 0.125 um from the strip's edge, and the bulk column is rounded to the grid.
+- Fix: the via stands 0.125 um from the strip's edge. The reference units now stand upright with their taps beside them, so each bulk column stands on its tap.
 
 ## Filter copy at 0.47 of the reference
 
