@@ -44,14 +44,22 @@ schematic: layout
 	signoff extract signoff/mult_core.toml mult_core
 	$(PYTHON) tools/loop_route.py --source circuits --out build/schematic --extracted build/extracted/mult_core.spice
 
-# DRAWN CORE
-# KLayout's Python draws it; the GDS stays under build/
+# DRAWN BLOCKS
+# KLayout's Python draws them; the GDS stays under build/
+DRAWN := mult_core sumnet bias
+
 layout:
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/mult_core.py
+	@for cell in $(DRAWN); do \
+		echo "$(PYTHON_EXE) layout/$$cell.py"; \
+		$(PYTHON_EXE) layout/$$cell.py || exit 1; \
+	done
 
+# bias is twice as wide as it is high, and so is its picture
 layout-plot: layout
 	$(PYTHON_EXE) layout/render.py build/gds/mult_core.gds doc/mult_core_layout.png
+	$(PYTHON_EXE) layout/render.py build/gds/sumnet.gds doc/sumnet_layout.png
+	$(PYTHON_EXE) layout/render.py build/gds/bias.gds doc/bias_layout.png --width 1000 --height 500
 
 signoff: schematic layout
 	@for config in $(CONFIGS); do \
@@ -84,19 +92,27 @@ crossings: layout schematic
 	  signoff sim build/crossings/crossings_tc_schematic.toml headroom -j $(JOBS); } | tee runs/crossings.log
 
 # Extracted core against the schematic with its wire-load estimates, and the wiring capacitance
-# that the drawing puts on the core's sensitive nets.
+# that each drawing puts on its sensitive nets.
 EXTRACT_CORNERS := tt:tt:1.8:27 ss_hot:ss:1.62:85:high ss_res_low:ss:1.62:85:low
 CORE_NETS := gpa gna gpb gnb xa xb ga gb s op on
+SUMNET_NETS := xp xn yp yn sp sn dp dn
+BIAS_NETS := ibias ibc ibf ref
 
 extract: layout schematic
 	@mkdir -p build/extract runs
 	signoff extract signoff/mult_core.toml mult_core
+	signoff extract signoff/sumnet.toml sumnet
+	signoff extract signoff/bias.toml bias
 	$(SIM_CONFIG) $(EXTRACT_CORNERS:%=--corner %) --bench core_dc --bench core_ac \
 		--out build/extract/core_extracted.toml
 	$(SIM_CONFIG) --schematic 'build/schematic/{cell}.spice' $(EXTRACT_CORNERS:%=--corner %) \
 		--bench core_dc --bench core_ac --out build/extract/core_schematic.toml
 	{ echo "wiring capacitance of build/extracted/mult_core.spice (fF)" && \
 	  $(PYTHON) tools/net_caps.py build/extracted/mult_core.spice $(CORE_NETS) && \
+	  echo "wiring capacitance of build/extracted/sumnet.spice (fF)" && \
+	  $(PYTHON) tools/net_caps.py build/extracted/sumnet.spice $(SUMNET_NETS) && \
+	  echo "wiring capacitance of build/extracted/bias.spice (fF)" && \
+	  $(PYTHON) tools/net_caps.py build/extracted/bias.spice $(BIAS_NETS) && \
 	  signoff sim build/extract/core_extracted.toml core_dc core_ac -j $(JOBS) && \
 	  signoff sim build/extract/core_schematic.toml core_dc core_ac -j $(JOBS); } | tee runs/extract.log
 
