@@ -7,9 +7,9 @@ ibias vdd ibias dc 0 pwl(0 0 30u 0 31u 1u)
 xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 .control
-* Inside mult_core only the nets of its top level are read, which keep their names in an extraction.
-save @m.xch.xbias.xmcore.msky130_fd_pr__nfet_01v8[id] @m.xch.xbias.xmfilt_b.msky130_fd_pr__nfet_01v8[id]
-save @m.xch.xfilt.xbiquad.xgm1.xtail_p.msky130_fd_pr__pfet_01v8[id]
+* Inside mult_core and bias only nets labelled in their top cells are read, since an extraction
+* renumbers devices and keeps no other net.
+save xch.xbias.ref xch.ibc xch.ibf
 save xch.xcore.gpa xch.xcore.gna xch.xcore.gpb xch.xcore.gnb xch.xcore.ga xch.xcore.gb
 save xch.xcore.xa xch.xcore.xb xch.xcore.s xch.xcore.vctl xch.xcore.gcm xch.op xch.on outp outn
 save xch.xfilt.midp xch.xfilt.midn xch.xfilt.xbiquad.vcmf xch.xfilt.xbiquad.vcmf_mid
@@ -17,10 +17,11 @@ save xch.xfilt.midp xch.xfilt.midn xch.xfilt.xbiquad.vcmf xch.xfilt.xbiquad.vcmf
 tran 100n 500u
 linearize
 
-* bias branch currents in uA
-let i_core = @m.xch.xbias.xmcore.msky130_fd_pr__nfet_01v8[id] * 1e6
-let i_filter = @m.xch.xbias.xmfilt_b.msky130_fd_pr__nfet_01v8[id] * 1e6
-let i_filter_tail = @m.xch.xfilt.xbiquad.xgm1.xtail_p.msky130_fd_pr__pfet_01v8[id] * 1e6
+* bias lines
+* the reference diode, and the PMOS unit lines of the core and the filter
+let ref = v(xch.xbias.ref)
+let ibc = v(xch.ibc)
+let ibf = v(xch.ibf)
 
 * core nets
 * squarer gates follow the level-shifter current, mirror gates the follower current
@@ -43,6 +44,6 @@ let out_cm_error = (v(outp) + v(outn)) / 2 - v(xch.xfilt.xbiquad.vcmf)
 
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat i_core i_filter i_filter_tail gp_a gn_a gp_b gn_b g_a g_b x_a x_b s vctl gcm core_cm mid_cm_error out_cm_error
+wrdata startup.dat ref ibc ibf gp_a gn_a gp_b gn_b g_a g_b x_a x_b s vctl gcm core_cm mid_cm_error out_cm_error
 .endc
 .end

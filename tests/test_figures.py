@@ -190,6 +190,32 @@ def make_startup(directory, last_outside=(80, 120)):
     return ["startup.dat", "startup.windows"]
 
 
+def powerdown_time(stop=5e-3, fall=10e-6):
+    """Uneven steps, fine about the en edge, with a point on the 4 ms break."""
+    coarse = np.concatenate([np.linspace(0, fall, 20, endpoint=False), fall + np.arange(5) * 20e-9])
+    steps = np.resize([1.5e-6, 2.5e-6], round((stop - fall) / 2e-6) + 10)
+    later = fall + 100e-9 + np.concatenate([[0], np.cumsum(steps)])
+    time = np.concatenate([coarse, later])
+    time = time[(np.abs(time - 4e-3) > 0.1e-6) & (time < stop - 0.1e-6)]
+    return np.sort(np.concatenate([time, [4e-3, stop]]))
+
+
+def make_powerdown(directory, time=None, enable=None, supply=1.8):
+    time = powerdown_time() if time is None else time
+    if enable is None:
+        enable = np.interp(time, [0, 10e-6, 10.1e-6, 1], [supply, supply, 0, 0])
+    off = time > 10.1e-6
+
+    # a decay far above the window's level until 4 ms, then a ramp from 4 to 12 nA
+    ivdd = np.where(off, 1e-6, 30e-6)
+    ivdd = np.where(time >= 4e-3, 8e-9 + 4e-9 * (time - 4.5e-3) / 0.5e-3, ivdd)
+    write(directory / "powerdown.dat", {
+        "time": time, "ivdd": ivdd, "ipin": np.where(off, -0.5e-9, 1e-6),
+        "vpin": np.where(off, supply, 0.74), "outp": np.where(off, 1.5e-3, 0.25),
+        "outn": np.where(off, -0.5e-3, 0.24), "venable": enable, "vsupply": np.full_like(time, supply)})
+    return ["powerdown.dat"]
+
+
 def make_headroom(directory, worst="m1"):
     m1 = [0.3, 0.3, 0.12 if worst == "m1" else 0.3, 0.3]
     m2 = [-0.25, -0.14 if worst == "m2" else -0.25, -0.25, -0.25]
@@ -210,8 +236,8 @@ def make_noise(directory, output=1e-6, gain=0.5, sumnet=10e-9, xhigh=100e-9, sin
 
 MAKERS = {"core_dc": make_core_dc, "core_ac": make_core_ac, "core_thd": make_core_thd,
           "mirror_loop": make_mirror_loop, "servo_loop": make_servo_loop, "cmfb_loop": make_cmfb_loop, "demod": make_demod,
-          "offset": make_offset, "quad": make_quad, "startup": make_startup, "headroom": make_headroom,
-          "noise": make_noise}
+          "offset": make_offset, "quad": make_quad, "startup": make_startup, "powerdown": make_powerdown,
+          "headroom": make_headroom, "noise": make_noise}
 
 
 def extra_args(bench, directory):
@@ -452,6 +478,87 @@ def test_startup_bad_windows(tmp_path, windows, message):
     make_startup(tmp_path)
     (tmp_path / "startup.windows").write_text(windows)
     fails("startup", tmp_path, "--windows", str(tmp_path / "startup.windows"), message=message)
+
+
+@pytest.mark.parametrize("last_outside", [(80, 120), (150, 40)])
+def test_startup_origin(tmp_path, last_outside):
+    make_startup(tmp_path, last_outside)
+    figures = passes("startup", tmp_path, "--windows", str(tmp_path / "startup.windows"), "--origin", "30e-6")
+    assert figures["settle_ibias_core_us"] == pytest.approx(last_outside[0] + 1 - 30)
+    assert figures["settle_vcm_us"] == pytest.approx(last_outside[1] + 1 - 30)
+    assert figures["t_settle_us"] == pytest.approx(max(last_outside) + 1 - 30)
+
+
+def test_startup_settled_before_origin(tmp_path):
+    make_startup(tmp_path, (80, 120))
+    figures = passes("startup", tmp_path, "--windows", str(tmp_path / "startup.windows"), "--origin", "100e-6")
+    assert figures["settle_ibias_core_us"] == 0
+    assert figures["settle_vcm_us"] == pytest.approx(21)
+    assert figures["t_settle_us"] == pytest.approx(21)
+
+
+@pytest.mark.parametrize("last_outside", [(300, 40), (40, 300)])
+def test_startup_origin_never_settles(tmp_path, last_outside):
+    make_startup(tmp_path, last_outside)
+    figures = passes("startup", tmp_path, "--windows", str(tmp_path / "startup.windows"), "--origin", "100e-6")
+    assert figures["t_settle_us"] == pytest.approx(200)
+
+
+@pytest.mark.parametrize("origin", ["-1e-6", "300e-6", "1"])
+def test_startup_origin_outside_record(tmp_path, origin):
+    make_startup(tmp_path)
+    fails("startup", tmp_path, "--windows", str(tmp_path / "startup.windows"), f"--origin={origin}",
+          message="outside the record")
+
+
+def test_startup_origin_garbled(tmp_path):
+    make_startup(tmp_path)
+    fails("startup", tmp_path, "--windows", str(tmp_path / "startup.windows"), "--origin", "30us",
+          message="--origin")
+
+
+def test_origin_only_for_startup(tmp_path):
+    make_powerdown(tmp_path)
+    fails("powerdown", tmp_path, "--origin", "0", message="startup only")
+
+
+def test_powerdown(tmp_path):
+    make_powerdown(tmp_path)
+    figures = passes("powerdown", tmp_path)
+    assert figures["ivdd_na"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["ivdd_enabled_ua"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["ibias_pin_na"] == pytest.approx(-0.5, rel=1e-6)
+    assert figures["ibias_pin_v"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["outp_mv"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["outn_mv"] == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_powerdown_window_off_grid(tmp_path):
+    time = powerdown_time(stop=5.0013e-3)
+    make_powerdown(tmp_path, time)
+    figures = passes("powerdown", tmp_path)
+    assert figures["ivdd_na"] == pytest.approx(10.0 + 4.0 * 1.3e-6 / 0.5e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("shape, message", [
+    ("low_start", "not high"),
+    ("never_falls", "never falls"),
+    ("rises_again", "rises again"),
+    ("not_low", "not low"),
+])
+def test_powerdown_bad_enable(tmp_path, shape, message):
+    time = powerdown_time()
+    corners = {"low_start": ([0, 1e-6, 1], [0, 1.8, 1.8]),
+               "never_falls": ([0, 1], [1.8, 1.8]),
+               "rises_again": ([0, 10e-6, 10.1e-6, 3e-3, 3.1e-3, 1], [1.8, 1.8, 0, 0, 1.8, 1.8]),
+               "not_low": ([0, 10e-6, 10.1e-6, 1], [1.8, 1.8, 0.3, 0.3])}[shape]
+    make_powerdown(tmp_path, time, np.interp(time, *corners))
+    fails("powerdown", tmp_path, message=message)
+
+
+def test_powerdown_short_record(tmp_path):
+    make_powerdown(tmp_path, powerdown_time(stop=4.4e-3))
+    fails("powerdown", tmp_path, message="after en falls")
 
 
 def test_startup_needs_windows(tmp_path):

@@ -383,10 +383,19 @@ def test_headroom_paths_resolve(tmp_path):
         headroom_deck.resolve(cells, "xcore.xr1", "nfet")
 
 
-def test_startup_windows_cover_the_bench():
-    deck = (ROOT / "benches" / "startup.sp").read_text()
+@pytest.mark.parametrize("bench", ["startup", "wake_held", "wake_late"])
+def test_startup_windows_cover_the_bench(bench):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
     columns = next(line.split()[2:] for line in deck.splitlines() if line.startswith("wrdata startup.dat"))
     windows = [line.split()[0] for line in (ROOT / "benches" / "startup.windows").read_text().splitlines()
                if line.split("#")[0].strip()]
     assert columns == windows
-    assert not any("@m.xch.xcore" in line for line in deck.splitlines())
+    assert not any("@m." in line for line in deck.splitlines())
+
+
+@pytest.mark.parametrize("bench", ["powerdown", "wake_held", "wake_late"])
+def test_power_down_decks_feed_ibias_from_a_mirror(bench):
+    lines = [line.split() for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]]
+    sources = [fields for fields in lines if fields and fields[0].lower().startswith("i")]
+    assert sources and not any("ibias" in fields[1:3] for fields in sources)
+    assert any(fields[0] == "xmirror_out" for fields in lines if fields)

@@ -17,6 +17,8 @@ SETTLED = 100e-6  # s, shortest channel record
 WINDOW_PERIODS = 10  # of the 200 kHz ripple, the last 50 us
 HEADROOM_ROWS = 4  # sign pairs of Vx, Vy
 NOISE_BAND = (1.0, 5e3)  # Hz, the filter's pass band
+POWERDOWN_WINDOW = 500e-6  # s, the end of the power-down record that is averaged
+POWERDOWN_DELAY = 4e-3  # s, least time from en falling to the start of that window
 
 
 def fail(message):
@@ -108,6 +110,14 @@ def fit_product(x, y, vout):
 def crossing(y, level, index):
     """Fraction of the way from sample index - 1 to index at which y meets level."""
     return (level - y[index - 1]) / (y[index] - y[index - 1])
+
+
+def mean_from(time, values, start):
+    """Trapezoid mean from start to the end, on the simulator's own time points."""
+    later = time > start
+    points = np.concatenate([[start], time[later]])
+    samples = np.concatenate([[np.interp(start, time, values)], values[later]])
+    return float(np.sum(np.diff(points) * (samples[1:] + samples[:-1]) / 2) / (points[-1] - points[0]))
 
 
 # BENCHES
@@ -320,6 +330,10 @@ def startup(directory, args):
     table = read(path, "time")
     time = table.pop("time")
     check_increasing(path, "time", time)
+    origin = args.origin
+    if not time[0] <= origin < time[-1]:
+        fail(f"{path}: origin {origin * 1e6:g} us is outside the record, "
+             f"{time[0] * 1e6:g} us to {time[-1] * 1e6:g} us")
     unwatched = [name for name in table if name not in windows]
     missing = [name for name in windows if name not in table]
     if unwatched or missing:
@@ -335,11 +349,46 @@ def startup(directory, args):
         if outside.size and outside[-1] == len(time) - 1:
             print(f"startup: {name} = {values[-1]:.6g} is outside [{low:g}, {high:g}] at the end of the record, "
                   f"not settled", file=sys.stderr)
-            settle[name] = time[-1]
+            settle[name] = time[-1] - origin
         else:
-            settle[name] = time[outside[-1] + 1] if outside.size else 0.0
+            settle[name] = max(time[outside[-1] + 1] - origin, 0.0) if outside.size else 0.0
         report(f"settle_{name}_us", settle[name] * 1e6)
     report("t_settle_us", max(settle.values()) * 1e6)
+
+
+def powerdown(directory, args):
+    path = directory / "powerdown.dat"
+    table = read(path, "time", "ivdd", "ipin", "vpin", "outp", "outn", "venable", "vsupply")
+    time, enable, supply = table["time"], table["venable"], table["vsupply"]
+    check_increasing(path, "time", time)
+
+    # en must start high, fall once and stay low to the end
+    if enable[0] < 0.9 * supply[0]:
+        fail(f"{path}: en starts at {enable[0]:g} V, not high")
+    below = np.nonzero(enable < supply / 2)[0]
+    if not below.size:
+        fail(f"{path}: en never falls")
+    fall = below[0]
+    if np.any(enable[fall:] >= supply[fall:] / 2):
+        fail(f"{path}: en rises again after it falls")
+    fall_time = time[fall - 1] + crossing(enable - supply / 2, 0.0, fall) * (time[fall] - time[fall - 1])
+
+    start = time[-1] - POWERDOWN_WINDOW
+    if start - fall_time < POWERDOWN_DELAY * (1 - 1e-9):
+        fail(f"{path}: the last {POWERDOWN_WINDOW * 1e6:g} us begin {(start - fall_time) * 1e6:.6g} us "
+             f"after en falls, need at least {POWERDOWN_DELAY * 1e6:g} us")
+    if np.any(enable[time >= start] > 0.1 * supply[time >= start]):
+        fail(f"{path}: en is not low in the last {POWERDOWN_WINDOW * 1e6:g} us")
+
+    # The supply current rings from one time point to the next, and its trapezoid mean on the
+    # raw points keeps the charge, where a resampled record would not.
+    enabled = time < fall_time
+    report("ivdd_enabled_ua", mean_from(time[enabled], table["ivdd"][enabled], time[0]) * 1e6)
+    report("ivdd_na", mean_from(time, table["ivdd"], start) * 1e9)
+    report("ibias_pin_na", mean_from(time, table["ipin"], start) * 1e9)
+    report("ibias_pin_v", mean_from(time, table["vpin"], start))
+    report("outp_mv", mean_from(time, table["outp"], start) * 1e3)
+    report("outn_mv", mean_from(time, table["outn"], start) * 1e3)
 
 
 def headroom(directory, args):
@@ -416,7 +465,7 @@ def noise(directory, args):
 
 
 BENCHES = {bench.__name__: bench for bench in (
-    core_dc, core_ac, core_thd, mirror_loop, servo_loop, cmfb_loop, demod, offset, quad, startup, headroom, noise)}
+    core_dc, core_ac, core_thd, mirror_loop, servo_loop, cmfb_loop, demod, offset, quad, startup, powerdown, headroom, noise)}
 
 
 def main():
@@ -424,10 +473,13 @@ def main():
     parser.add_argument("bench", choices=BENCHES)
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else the current directory)")
     parser.add_argument("--windows", help="startup windows, 'name low high' per line")
+    parser.add_argument("--origin", type=float, help="startup: time in s from which settling is counted (default 0)")
     args = parser.parse_args()
 
-    if args.windows is not None and args.bench != "startup":
-        fail("--windows applies to startup only")
+    if args.bench != "startup" and (args.windows is not None or args.origin is not None):
+        fail("--windows and --origin apply to startup only")
+    if args.origin is None:
+        args.origin = 0.0
     directory = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
     if not directory.is_dir():
         fail(f"{directory}: no such directory")
