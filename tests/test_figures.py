@@ -206,7 +206,7 @@ def make_powerdown(directory, time=None, enable=None, supply=1.8):
         enable = np.interp(time, [0, 10e-6, 10.1e-6, 1], [supply, supply, 0, 0])
     off = time > 10.1e-6
 
-    # a decay far above the window's level until 4 ms, then a ramp from 4 to 12 nA
+    # 1 uA from en falling to 4 ms, far above the window's level, then a ramp from 4 to 12 nA
     ivdd = np.where(off, 1e-6, 30e-6)
     ivdd = np.where(time >= 4e-3, 8e-9 + 4e-9 * (time - 4.5e-3) / 0.5e-3, ivdd)
     write(directory / "powerdown.dat", {

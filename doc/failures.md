@@ -153,11 +153,11 @@ Each failure below was met while the first-cut channel was brought up on the sch
 ## Filter park fault not caught by the power-down row
 
 - Seen in powerdown at tt with the filter's park device wired so that it never parks (its gate on vdd): the channel drew 8.97 nA with en low against 8.89 nA without the fault, so that fault could not fail the 20 nA row.
-- Cause: with en low the bias copy of the filter is off, so nothing draws current out of the filter's diode. ibf then floats up and the filter's PMOS copies turn themselves off. The park device sets ibf at vdd for a quick wake-up, but saves no current.
+- Cause: with en low the bias copy of the filter is off, so nothing draws current through the filter's diode, and the diode and its PMOS copies carry only leakage whether ibf is parked or not. The park device holds ibf at vdd, which sets the state that the wake-up starts from, but saves almost no current.
 - Fix: the planted fault tests/faults/filter_copy_on_pin.patch takes the gates of the filter's reference copy in bias from the ibias pin instead of the diode. With en high the transmission gate joins the two and the channel draws 28.78 uA against 28.71 uA, and with en low the copy turns on against the park device and the channel draws 16.1 uA (signoff sim of powerdown at tt, extracted core).
 
 ## Power-down current at the cold corners
 
 - Seen in powerdown: with en low the channel draws 8.89 nA at tt, within the 20 nA row, but 28.9 nA at ss_cold and 55.6 nA at ff_cold (2.04 nA at ss_hot), so the stretch row powerdown_corners is not met at the cold corners.
-- Cause: the core draws nearly all of it. Its squarer gates, whose level-shifter sources are parked, float at 0.69 V at tt and 0.81 V at ff_cold while the level shifters' gates sit at 0.2 V, so the squarers stay weakly on, and the mirrors and triode loads carry their current. The level holds: a diagnostic copy of the bench with the core's schematic read 8.10 nA at tt and 52.5 nA at ff_cold from 9 ms to 100 ms after en fell, and 8.5 nA and 54.3 nA over the bench's own window. The filter and bias draw 0.024 nA and 0.007 nA of it at ff_cold.
+- Cause: the core draws nearly all of it. Its squarer gates, whose level-shifter sources are parked, float at 0.69 V at tt and 0.81 V at ff_cold while the level shifters' gates sit at 0.2 V, so the squarers stay weakly on, and the mirrors and triode loads carry their current. The level holds: a diagnostic copy of the bench with the core's schematic read 8.10 to 8.13 nA at tt and 52.5 to 52.6 nA at ff_cold from 9 ms to 100 ms after en fell, and 8.5 nA and 54.3 nA over the bench's own window (runs/powerdown.log). The filter and bias draw 0.024 nA and 0.007 nA of it at ff_cold.
 - Not fixed: none of the core's ports reaches those nets. Parking ibc already turns off every PMOS unit of the core, and a clamp on op and on would leave the squarers and the mirror inputs on. The fix is a device in mult_core (for example a pull-down on the squarer gates, or a pull-up on s, switched by en) when the core is redrawn.
