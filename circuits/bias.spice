@@ -14,8 +14,7 @@ xpark_ref ref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 * REFERENCE
 * Long devices, WL 80 um2, so the copies match to about 0.3 %. Each is drawn as two 2/20 fingers,
-* interdigitated with the copies, and stays one instance here because the start-up bench reads
-* xmcore and xmfilt_b by name.
+* interdigitated with the copies, which LVS merges into one 4/20 instance.
 xmref ref ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CORE, 1 uA
