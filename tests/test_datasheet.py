@@ -153,3 +153,64 @@ def test_command_fails_loudly(tmp_path):
     assert result.returncode != 0
     assert "no such file" in result.stderr
     assert not (tmp_path / "datasheet.md").exists()
+
+
+# BIAS CURRENT AND POWER-DOWN
+
+K_IBIAS_LOG = """\
+core_dc ibias_0u9: k=4.4, lin_err_pct=1.6, k_pin=4.9
+core_dc ibias_1u0: k=4.0, lin_err_pct=0.8, k_pin=4.4
+core_dc ibias_1u1: k=3.6, lin_err_pct=0.4, k_pin=4.0
+Not a sign-off. Schematic of sumnet, filter, bias; runs in build/signoff/k_ibias.sim.core_dc/spec
+"""
+
+
+def test_k_ibias_exponent(tmp_path):
+    path = tmp_path / "k_ibias.log"
+    path.write_text(K_IBIAS_LOG)
+    points, exponent = datasheet.k_ibias(path)
+    assert points["ibias_1u0"]["k"] == pytest.approx(4.0)
+    assert exponent == pytest.approx(-1.0, abs=1e-9)  # 3.6/4.4 = 0.9/1.1
+    path.write_text(K_IBIAS_LOG.replace("k=4.4,", "k=3.6,").replace("k=3.6, lin_err_pct=0.4", "k=4.4, lin_err_pct=0.4"))
+    assert datasheet.k_ibias(path)[1] == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("core_dc ibias_1u1: k=3.6, lin_err_pct=0.4, k_pin=4.0\n", "", "no core_dc k at ibias_1u1"),
+    ("k=4.0, lin_err_pct=0.8", "k=4.0", "no core_dc k at ibias_1u0"),
+    ("k=3.6,", "k=3.6x,", "not a number"),
+    ("k=4.4,", "k=-4.4,", "not positive"),
+])
+def test_k_ibias_refuses_bad_logs(tmp_path, old, new, message):
+    path = tmp_path / "k_ibias.log"
+    path.write_text(K_IBIAS_LOG.replace(old, new))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.k_ibias(path)
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.k_ibias(tmp_path / "missing.log")
+
+
+def powerdown_run(tmp_path, skip=None):
+    spec = tmp_path / "spec"
+    for number, corner in enumerate(datasheet.CORNERS):
+        folder = spec / "powerdown" / corner
+        folder.mkdir(parents=True)
+        lines = [f"ivdd_na = {8 + 10 * number}", "ibias_pin_na = 0.002", "ibias_pin_v = 1.8",
+                 "outp_mv = 0.01", "outn_mv = 0.02"]
+        if corner == skip:
+            lines = lines[1:]
+        (folder / "post.log").write_text("\n".join(lines) + "\n")
+    return spec
+
+
+def test_powerdown_table(tmp_path):
+    lines = datasheet.powerdown_table(powerdown_run(tmp_path))
+    assert lines[2] == "| tt | 8.0 | 0.002 | 1.80 | 0.010 | 0.020 |"
+    assert lines[5].startswith("| ff_cold | 38.0 |")
+
+
+def test_powerdown_table_refuses_a_missing_figure(tmp_path):
+    with pytest.raises(DatasheetError, match="powerdown ss_hot: no ivdd_na"):
+        datasheet.powerdown_table(powerdown_run(tmp_path, skip="ss_hot"))
+    with pytest.raises(DatasheetError, match="no such file"):
+        datasheet.powerdown_table(tmp_path / "nothing")

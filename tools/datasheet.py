@@ -20,8 +20,10 @@ BRIDGE_RS = 10e3  # ohm per x wire
 REFERENCE_RR = 1e3  # ohm per y wire
 NOISE_BAND = "1 Hz to 5 kHz"
 CURVE_BENCHES = ("core_dc", "core_ac", "demod", "noise", "datasheet_filter", "datasheet_power")
+DRAWN = ("sumnet", "mult_core", "bias")  # blocks with a layout script and a configuration of their own
+K_IBIAS = ("ibias_0u9", "ibias_1u0", "ibias_1u1")  # corners of make k-ibias, 0.9, 1.0 and 1.1 uA
 
-EXTRACTED = "extracted core"
+EXTRACTED = "extracted"
 SCHEMATIC = "schematic"
 MODEL = "model against extracted core"
 
@@ -351,12 +353,40 @@ def offset_split(runs):
     return result
 
 
-def core_area(report):
+def block_area(report, cell):
     data = json.loads(need(report).read_text())
-    area = data.get("figures", {}).get("mult_core.area_um2")
+    area = data.get("figures", {}).get(f"{cell}.area_um2")
     if area is None:
-        raise DatasheetError(f"{report}: no mult_core.area_um2")
+        raise DatasheetError(f"{report}: no {cell}.area_um2")
     return area, data.get("verdict", "")
+
+
+def k_ibias(path):
+    """k and linearity at 0.9, 1.0 and 1.1 uA, and k's exponent in ibias about 1 uA."""
+    records = {record["corner"]: record["figures"] for record in read_log(path) if record["bench"] == "core_dc"}
+    missing = [corner for corner in K_IBIAS if corner not in records or "k" not in records[corner]
+               or "lin_err_pct" not in records[corner]]
+    if missing:
+        raise DatasheetError(f"{path}: no core_dc k at {', '.join(missing)}")
+    low, high = records[K_IBIAS[0]]["k"], records[K_IBIAS[2]]["k"]
+    if low <= 0 or high <= 0:
+        raise DatasheetError(f"{path}: k is not positive")
+    exponent = math.log(high / low) / math.log(1.1 / 0.9)
+    return {corner: records[corner] for corner in K_IBIAS}, exponent
+
+
+def powerdown_table(spec_dir):
+    names = ("ivdd_na", "ibias_pin_na", "ibias_pin_v", "outp_mv", "outn_mv")
+    lines = ["| Corner | vdd current (nA) | ibias pin current (nA) | ibias pin voltage (V) | outp (mV) | outn (mV) |",
+             "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        figures = read_figures(Path(spec_dir) / "powerdown" / corner / "post.log")
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise DatasheetError(f"powerdown {corner}: no {', '.join(missing)} in the last signoff run")
+        lines.append(f"| {corner} | {figures['ivdd_na']:.1f} | {figures['ibias_pin_na']:.3f} "
+                     f"| {figures['ibias_pin_v']:.2f} | {figures['outp_mv']:.3f} | {figures['outn_mv']:.3f} |")
+    return lines
 
 
 # CURVE RUN
@@ -404,8 +434,12 @@ def generate(args):
 
     rows = spec_rows(root / "signoff/onadem.toml", root / "build/signoff/onadem/spec", root)
     rows += spec_rows(root / "signoff/schematic.toml", root / "build/signoff/schematic/spec", root)
-    core_rows = spec_rows(root / "signoff/mult_core.toml", root / "build/signoff/mult_core/spec", root)
-    area, core_verdict = core_area(root / "build/signoff/mult_core/report.json")
+    block_rows, areas = {}, {}
+    for cell in DRAWN:
+        block_rows[cell] = spec_rows(root / f"signoff/{cell}.toml", root / f"build/signoff/{cell}/spec", root)
+        areas[cell] = block_area(root / f"build/signoff/{cell}/report.json", cell)
+    powerdown_lines = powerdown_table(root / "build/signoff/onadem/spec")
+    k_points, k_exponent = k_ibias(runs / "k_ibias.log")
     diagram, ports = readme_parts(root / "README.md")
 
     noise_lines, noise = noise_table(runs / "noise.log")
@@ -467,20 +501,45 @@ def generate(args):
         figures = loading[corner]
         add([f"| {corner} | {figures['k']:.3f} | {figures['k_pin']:.3f} | {figures['k_rs0']:.3f} "
              f"| {figures['load_ratio']:.3f} |"])
-    add(["", "The figures come from core_dc in the last `signoff run signoff/onadem.toml`, on the extracted core.", ""])
+    add(["", "The figures come from core_dc in the last `signoff run signoff/onadem.toml`, with sumnet, mult_core "
+         "and bias extracted.", ""])
+    add([f"k follows the bias current inversely, because the loads' overdrive is set by I_ref R_b. At tt "
+         f"(`make k-ibias`, runs/k_ibias.log, core_dc with sumnet, mult_core and bias schematics) k is "
+         f"{k_points['ibias_0u9']['k']:.2f}, {k_points['ibias_1u0']['k']:.2f} and {k_points['ibias_1u1']['k']:.2f} "
+         f"1/V at 0.9, 1.0 and 1.1 uA, about I^{k_exponent:.2f}, with linearity "
+         f"{k_points['ibias_0u9']['lin_err_pct']:.2f}, {k_points['ibias_1u0']['lin_err_pct']:.2f} and "
+         f"{k_points['ibias_1u1']['lin_err_pct']:.2f} % FS. An ibias derived from a voltage across res_high_po "
+         "moves inversely with the sheet resistance, so I_ref R_b, and with it k, no longer follows the "
+         "resistor corner.", ""])
 
     add(["## Results", "",
          "The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, "
          "high R and C) and ff_cold (1.98 V, -20 C, low R and C). Each cell gives the value and, in "
-         "parentheses, its margin to the limit in the row's unit. Rows marked extracted core simulate the "
-         "Magic extraction of mult_core with sumnet, filter and bias from their schematics. signoff's own "
-         "table calls them met on the schematic, because three blocks are not drawn. Rows marked schematic "
-         "read device internals and run on the schematic of every block (signoff/schematic.toml).", ""])
+         "parentheses, its margin to the limit in the row's unit. Rows marked extracted simulate the "
+         "Magic extractions of sumnet, mult_core and bias with the filter from its schematic. signoff's own "
+         "table calls them met on the schematic, because the filter is not drawn. Rows marked schematic "
+         "read device internals and run on the schematic of every block (signoff/schematic.toml), with the "
+         "core's extracted wiring as wire loads.", ""])
     add(results_table(rows))
-    add(["", f"The drawn core alone (signoff/mult_core.toml, verdict {core_verdict or 'not given'}) holds k on its "
-         "extraction:", ""])
-    add(results_table(core_rows))
+    for cell, what in (("mult_core", "k"), ("sumnet", "the feedthrough of Vx alone and Vy alone, with mismatch"),
+                       ("bias", "the copy ratios")):
+        add(["", f"The drawn {cell} alone (signoff/{cell}.toml, verdict {areas[cell][1] or 'not given'}) holds "
+             f"{what} on its extraction:", ""])
+        add(results_table(block_rows[cell]))
     add([""])
+
+    add(["## Power-down", "",
+         "With en low the reference switch opens, the reference and the core's PMOS units are parked, the "
+         "filter's bias line is parked at vdd and both outputs are clamped to vss. The powerdown bench "
+         "(benches/powerdown.sp) feeds ibias from a PMOS mirror on its own supply, so the pin sits at that "
+         "supply with en low, and takes the channel's vdd current as the mean of the last 0.5 ms of 5 ms with "
+         "en low. The row holds it at tt, and the other corners are printed. The figures come from the last "
+         "`signoff run signoff/onadem.toml`, with sumnet, mult_core and bias extracted.", ""])
+    add(powerdown_lines)
+    add(["", "At the cold corners most of the current flows in the core, whose squarer gates float near 0.7 V "
+         "to 0.8 V with their level-shifter sources parked. The wake-up rows above count settling in the "
+         "start-up windows from en rising, with ibias present all along (wake_held) and with ibias "
+         "arriving 30 us after en (wake_late).", ""])
 
     add(["## Power", "",
          f"The supply current of each block was taken at tt, 1.8 V, 27 C with in-phase 200 mV 100 kHz "
@@ -556,9 +615,15 @@ def generate(args):
          "with mismatch in the filter alone, on the schematic at tt with 30 samples.", ""])
 
     add(["## Layout", "",
-         f"mult_core is drawn by layout/mult_core.py and covers {area:,.0f} um^2. signoff/mult_core.toml "
-         "judges its DRC, LVS and extraction. The other three blocks are not drawn.", "",
-         "![mult_core layout](mult_core_layout.png)", ""])
+         "sumnet, mult_core and bias are drawn by klayout.db scripts in layout/, which share the device "
+         "pieces of layout/devices.py. Each block's configuration judges its DRC in the kit's KLayout deck "
+         "and in Magic's rules, LVS against its schematic and one row on its extraction. The filter is not "
+         "drawn yet.", "",
+         "| Block | Area (um^2) | Verdict |", "|---|---|---|"])
+    add([f"| {cell} | {areas[cell][0]:,.0f} | {areas[cell][1] or 'not given'} |" for cell in DRAWN])
+    add([""])
+    for cell in DRAWN:
+        add(figure_line(doc, f"{cell}_layout.png", f"{cell} layout"))
 
     Path(args.out).write_text("\n".join(out))
 
