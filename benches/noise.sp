@@ -17,7 +17,7 @@ xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 .param r_degeneration={xhigh_sheet*(1274*filter_res_scale - 0.0592)/xhigh_width}
 .param r_damping={xhigh_sheet*(3116*filter_res_scale - 0.0592)/xhigh_width}
 .param r_mid={xhigh_sheet*(340*filter_res_scale - 0.0592)/xhigh_width}
-.param r_cm={xhigh_sheet*(708*filter_res_scale - 0.0592)/xhigh_width}
+.param r_cm={xhigh_sheet*(142*filter_res_scale - 0.0592)/xhigh_width}
 .param r_casc={xhigh_sheet*(520*filter_res_scale - 0.0592)/xhigh_width}
 
 rnoise_gm1 noise_gm1 0 {r_degeneration}
@@ -46,27 +46,15 @@ let output_cm = (v(outp) + v(outn)) / 2
 echo "core_cm = $&core_cm"
 echo "output_cm = $&output_cm"
 
-* One point a summary keeps every device's own spectrum in noise1.
+* One point a summary keeps every device's own spectrum, and its flicker part, in noise1.
+* tools/figures.py groups them, so every device of the channel is written out.
 noise v(outp, outn) vx dec 20 1 100k 1
 setplot noise1
 let onoise = onoise_spectrum
 let inoise = inoise_spectrum
-let sumnet_resistor = onoise_r.xch.xsum.xrsxp.rbody
-let xhigh_resistors = sqrt(onoise_rnoise_gm1^2 + onoise_rnoise_gm2^2 + onoise_rnoise_gm3^2 + onoise_rnoise_damping^2 + onoise_rnoise_mid^2 + onoise_rnoise_cm^2 + onoise_rnoise_casc^2)
-
-* filter sinks and their CMFB trims, named as in the filter schematic
-let sinks_squared = 0 * onoise
-let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xsink1p.msky130_fd_pr__nfet_01v8^2
-let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xsink1n.msky130_fd_pr__nfet_01v8^2
-let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xsink2p.msky130_fd_pr__nfet_01v8^2
-let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xsink2n.msky130_fd_pr__nfet_01v8^2
-let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xtrim1p.msky130_fd_pr__nfet_01v8^2
-let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xtrim1n.msky130_fd_pr__nfet_01v8^2
-let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xtrim2p.msky130_fd_pr__nfet_01v8^2
-let sinks_squared = sinks_squared + onoise.m.xch.xfilt.xbiquad.xtrim2n.msky130_fd_pr__nfet_01v8^2
-let filter_sinks = sqrt(sinks_squared)
 set wr_singlescale
 set wr_vecnames
-wrdata noise.dat onoise inoise sumnet_resistor xhigh_resistors filter_sinks
+wrdata noise.dat onoise inoise
+wrdata noise_devices.dat all
 .endc
 .end

@@ -198,14 +198,51 @@ def make_headroom(directory, worst="m1"):
     return ["headroom.dat"]
 
 
-def make_noise(directory, output=1e-6, gain=0.5, sumnet=10e-9, xhigh=100e-9, sinks=0.5e-6, stop=100e3,
-               flicker=False):
-    frequency = np.logspace(0, math.log10(stop), 20 * round(math.log10(stop)) + 1)
-    shape = 1 / np.sqrt(frequency) if flicker else np.ones_like(frequency)
-    write(directory / "noise.dat", {"frequency": frequency, "onoise": output * shape,
-                                    "inoise": output * shape / gain, "sumnet_resistor": sumnet * shape,
-                                    "xhigh_resistors": xhigh * shape, "filter_sinks": sinks * shape})
-    return ["noise.dat"]
+SINK = "m.xch.xfilt.xbiquad.xsink1p.msky130_fd_pr__nfet_01v8"
+SQUARER = "m.xch.xcore.xhalfa.xmsqp_1.msky130_fd_pr__nfet_01v8"
+SUMNET_BODY = "r.xch.xsum.xrsxp.rbody"
+XHIGH_BODY = "rnoise_gm1"
+
+
+def noise_devices(sink=10e-6, squarer=5e-6, sumnet=0.1e-6, xhigh=0.2e-6):
+    """Flicker coefficient (V at 1 Hz) and white density of each device."""
+    return {SINK: (sink, 0.2e-6), SQUARER: (squarer, 0.0), SUMNET_BODY: (0.0, sumnet), XHIGH_BODY: (0.0, xhigh)}
+
+
+def make_noise(directory, devices=None, gain=0.5, stop=100e3, output_scale=1.0, drop=None):
+    devices = noise_devices() if devices is None else devices
+    frequency = np.logspace(0, math.log10(stop), 40 * round(math.log10(stop)) + 1)
+    columns = {"frequency": frequency}
+    total = np.zeros_like(frequency)
+    for name, (flicker, white) in devices.items():
+        flicker_part = flicker / np.sqrt(frequency)
+        density = np.sqrt(flicker_part ** 2 + white ** 2)
+        total += density ** 2
+        mos = name.startswith("m.")
+        prefix = "onoise." if mos else "onoise_"
+        if name != drop:
+            columns[prefix + name] = density
+        columns[prefix + name + ("." if mos else "_") + "thermal"] = np.full_like(frequency, white)
+        columns[prefix + name + (".1overf" if mos else "_1overf")] = flicker_part
+    output = np.sqrt(total) * output_scale
+    columns.update({"onoise_spectrum": output, "frequency_again": frequency, "inoise_spectrum": output / gain})
+    write(directory / "noise.dat", {"frequency": frequency, "onoise": output, "inoise": output / gain})
+    write_repeated(directory / "noise_devices.dat", columns)
+    return ["noise.dat", "noise_devices.dat"]
+
+
+def write_repeated(path, columns):
+    """wrdata of a whole plot, with long vector names and the scale written a second time."""
+    names = [("frequency" if name == "frequency_again" else name) for name in columns]
+    data = np.column_stack([columns[name] for name in columns])
+    lines = [" " + " ".join(names)] + [" ".join(f"{value: .8e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def noise_power(devices, low=1.0, high=5e3):
+    """In-band power of each device, exact for a flicker and a white part."""
+    return {name: flicker ** 2 * math.log(high / low) + white ** 2 * (high - low)
+            for name, (flicker, white) in devices.items()}
 
 
 MAKERS = {"core_dc": make_core_dc, "core_ac": make_core_ac, "core_thd": make_core_thd,
@@ -479,29 +516,73 @@ def test_headroom_four_rows(tmp_path):
     fails("headroom", tmp_path, message="expected 4")
 
 
-def test_noise_white(tmp_path):
+def test_noise_split(tmp_path):
+    devices = noise_devices()
+    make_noise(tmp_path, devices)
+    figures = passes("noise", tmp_path)
+    power = noise_power(devices)
+    output = sum(power.values())
+    assert figures["gain_vx"] == pytest.approx(0.5, rel=1e-9)
+    assert figures["noise_uv_rms"] == pytest.approx(math.sqrt(output) * 1e6, rel=2e-3)
+    assert figures["filter_sinks_uv_rms"] == pytest.approx(math.sqrt(power[SINK]) * 1e6, rel=2e-3)
+    assert figures["core_uv_rms"] == pytest.approx(math.sqrt(power[SQUARER]) * 1e6, rel=2e-3)
+    assert figures["sumnet_uv_rms"] == pytest.approx(math.sqrt(power[SUMNET_BODY]) * 1e6, rel=2e-3)
+    assert figures["sumnet_resistor_uv_rms"] == pytest.approx(figures["sumnet_uv_rms"], rel=1e-9)
+    assert figures["xhigh_resistors_uv_rms"] == pytest.approx(math.sqrt(power[XHIGH_BODY]) * 1e6, rel=2e-3)
+    assert figures["tails_uv_rms"] == 0
+    assert figures["filter_sinks_share_pct"] == pytest.approx(power[SINK] / output * 100, rel=2e-3)
+    assert figures["core_share_pct"] == pytest.approx(power[SQUARER] / output * 100, rel=2e-3)
+    shares = [value for name, value in figures.items() if name.endswith("_share_pct")]
+    assert sum(shares) == pytest.approx(100, rel=1e-3)
+
+
+def test_noise_spot_and_corner(tmp_path):
     make_noise(tmp_path)
     figures = passes("noise", tmp_path)
-    band = 5e3 - 1
-    assert figures["gain_vx"] == pytest.approx(0.5, rel=1e-9)
-    assert figures["noise_uv_rms"] == pytest.approx(math.sqrt(band), rel=1e-3)
-    assert figures["density_nv_rthz"] == pytest.approx(2000, rel=1e-3)
-    assert figures["sumnet_resistor_uv_rms"] == pytest.approx(0.01 * math.sqrt(band), rel=1e-3)
-    assert figures["xhigh_resistors_uv_rms"] == pytest.approx(0.1 * math.sqrt(band), rel=1e-3)
-    assert figures["filter_sinks_uv_rms"] == pytest.approx(0.5 * math.sqrt(band), rel=1e-3)
+    flicker = 10e-6 ** 2 + 5e-6 ** 2
+    white = 0.2e-6 ** 2 + 0.1e-6 ** 2 + 0.2e-6 ** 2
+    assert figures["density_10hz_uv_rthz"] == pytest.approx(math.sqrt(flicker / 10 + white) * 1e6, rel=1e-5)
+    assert figures["core_10hz_uv_rthz"] == pytest.approx(5e-6 / math.sqrt(10) * 1e6, rel=1e-5)
+    assert figures["flicker_corner_hz"] == pytest.approx(flicker / white, rel=1e-5)
+    assert figures["flicker_uv_rms"] == pytest.approx(math.sqrt(flicker * math.log(5e3)) * 1e6, rel=1e-5)
 
 
-def test_noise_flicker(tmp_path):
-    make_noise(tmp_path, flicker=True)
+@pytest.mark.parametrize("first, second", [(10e-6, 2e-6), (2e-6, 10e-6)])
+def test_noise_groups_kept_apart(tmp_path, first, second):
+    make_noise(tmp_path, noise_devices(sink=first, squarer=second))
     figures = passes("noise", tmp_path)
-    assert figures["noise_uv_rms"] == pytest.approx(math.sqrt(math.log(5e3)), rel=1e-3)
+    assert figures["filter_sinks_10hz_uv_rthz"] == pytest.approx(math.hypot(first / math.sqrt(10), 0.2e-6) * 1e6,
+                                                                 rel=1e-5)
+    assert figures["core_10hz_uv_rthz"] == pytest.approx(second / math.sqrt(10) * 1e6, rel=1e-5)
+
+
+def test_noise_no_flicker_corner(tmp_path):
+    make_noise(tmp_path, noise_devices(sink=0.01e-6, squarer=0.0))
+    fails("noise", tmp_path, message="already below the white floor")
+
+
+def test_noise_flicker_everywhere(tmp_path):
+    make_noise(tmp_path, noise_devices(sink=1e-3), stop=1e3)
+    fails("noise", tmp_path, message="does not cover")
+    make_noise(tmp_path, noise_devices(sink=1e-3, sumnet=1e-12, xhigh=1e-12))
+    fails("noise", tmp_path, message="flicker stays above")
 
 
 @pytest.mark.parametrize("column", ["sumnet", "xhigh"])
 def test_noise_silent_resistor(tmp_path, column):
-    make_noise(tmp_path, **{column: 0.0})
+    make_noise(tmp_path, noise_devices(**{column: 0.0}))
     result = fails("noise", tmp_path, message="no noise")
     assert "noise_uv_rms" not in result.stdout
+
+
+def test_noise_device_missing(tmp_path):
+    make_noise(tmp_path, drop=SQUARER)
+    fails("noise", tmp_path, message="belongs to no device")
+
+
+def test_noise_devices_short_of_total(tmp_path):
+    make_noise(tmp_path, output_scale=1.1)
+    fails("noise", tmp_path, message="add up to")
 
 
 def test_noise_band_not_covered(tmp_path):
@@ -510,8 +591,16 @@ def test_noise_band_not_covered(tmp_path):
 
 
 def test_noise_zero_gain(tmp_path):
-    make_noise(tmp_path, output=0.0)
+    make_noise(tmp_path, gain=math.inf)
     fails("noise", tmp_path, message="inoise is zero")
+
+
+def test_noise_repeated_column(tmp_path):
+    make_noise(tmp_path)
+    path = tmp_path / "noise_devices.dat"
+    header, rest = path.read_text().split("\n", 1)
+    path.write_text(header.replace("onoise_spectrum", "onoise." + SINK) + "\n" + rest)
+    fails("noise", tmp_path, message="more than once")
 
 
 # RUN FOLDER

@@ -381,38 +381,173 @@ def band_power(path, frequency, density, low, high):
     return float(np.sum(np.diff(points) * (weighted[1:] + weighted[:-1]) / 2))
 
 
+# Noise groups, first match wins. A device is named by its noise1 vector after the onoise
+# prefix, for example m.xch.xfilt.xbiquad.xgm1.xtail_p.msky130_fd_pr__pfet_01v8.
+FILTER = r"(\w\.)?xch\.xfilt\."
+NOISE_GROUPS = (
+    ("sumnet", r"(\w\.)?xch\.xsum\."),
+    ("core", r"(\w\.)?xch\.xcore\."),
+    ("tails", FILTER + r"xbiquad\.xgm\d\.xtail_[pn]\."),
+    ("input_pairs", FILTER + r"xbiquad\.xgm\d\.xinput_[pn]\."),
+    ("filter_sinks", FILTER + r"xbiquad\.x(sink|casc|trim|casctrim)\d[pn]\."),
+    ("cmfb", FILTER + r"xbiquad\.xcmfb\d\."),
+    ("xhigh_resistors", r"rnoise_"),
+    ("filter_rest", FILTER),
+    ("bias", r"(\w\.)?xch\.xbias\."),
+    ("bench", r""),
+)
+SUMNET_RESISTOR = "r.xch.xsum.xrsxp.rbody"
+FLICKER_PARTS = (".1overf", "_1overf")  # MOS and resistor
+SPOT = 10.0  # Hz
+SUM_TOLERANCE = 1e-3  # device powers against the total
+
+
+def read_spectra(path):
+    """wrdata of a whole noise1 plot, whose scale appears twice."""
+    if not path.is_file():
+        fail(f"{path}: no such file")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1)]
+    lines = [(number, fields) for number, fields in lines if fields]
+    if len(lines) < 2:
+        fail(f"{path}: no data rows")
+    _, names = lines[0]
+    if is_number(names[0]) or names[0] != "frequency":
+        fail(f"{path}: no header row starting with frequency (set wr_vecnames and wr_singlescale)")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names) or not all(map(is_number, fields)):
+            fail(f"{path}:{number}: garbled line, expected {len(names)} numbers")
+        rows.append([float(field) for field in fields])
+    data = np.array(rows)
+    bad = np.argwhere(~np.isfinite(data))
+    if bad.size:
+        row, column = bad[0]
+        fail(f"{path}:{lines[row + 1][0]}: {names[column]} is {data[row, column]}")
+
+    spectra = {}
+    for name, values in zip(names, data.T):
+        if not (name == "frequency" or re.match(r"[io]noise([._]|$)", name)):
+            fail(f"{path}: column {name} is no noise vector")
+        if name in spectra:
+            if name != "frequency" or np.any(values != spectra[name]):
+                fail(f"{path}: column {name} appears more than once")
+            continue
+        spectra[name] = values
+    return spectra
+
+
+def device_spectra(path, spectra):
+    """Total and flicker spectrum of every device, from onoise vectors."""
+    names = [name for name in spectra if name.startswith("onoise") and name not in ("onoise", "onoise_spectrum")]
+    devices = {}
+    for name in names:
+        for part in FLICKER_PARTS:
+            device = name[:-len(part)]
+            if name.endswith(part) and device in spectra:
+                devices[device[len("onoise") + 1:]] = (spectra[device], spectra[name])
+    if not devices:
+        fail(f"{path}: no device spectra with a flicker part")
+
+    # Every other onoise vector must be a noise source within a known device.
+    known = {"onoise" + separator + device for device in devices for separator in "._"}
+    for name in names:
+        if name in known:
+            continue
+        owner = max((name[:index] for index in range(len(name)) if name[index] in "._"), key=len, default="")
+        if owner not in known:
+            fail(f"{path}: {name} belongs to no device with a flicker part")
+    return devices
+
+
+def group_of(device):
+    for group, pattern in NOISE_GROUPS:
+        if re.match(pattern, device):
+            return group
+    fail(f"device {device} is in no noise group")
+
+
+def spot(path, frequency, density, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        fail(f"{path}: sweep {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not cover {at:g} Hz")
+    return float(np.exp(np.interp(math.log(at), np.log(frequency), np.log(np.maximum(density, 1e-300)))))
+
+
+def flicker_corner(path, frequency, flicker, white):
+    """Lowest frequency at which the summed flicker power falls to the summed white power."""
+    excess = np.log(np.maximum(flicker, 1e-300)) - np.log(np.maximum(white, 1e-300))
+    if excess[0] <= 0:
+        fail(f"{path}: flicker is already below the white floor at {frequency[0]:g} Hz, no corner in the sweep")
+    below = np.nonzero(excess <= 0)[0]
+    if not below.size:
+        fail(f"{path}: flicker stays above the white floor up to {frequency[-1]:g} Hz")
+    index = below[0]
+    log_f = np.log10(frequency)
+    return 10 ** (log_f[index - 1] + crossing(excess, 0.0, index) * (log_f[index] - log_f[index - 1]))
+
+
 def noise(directory, args):
     path = directory / "noise.dat"
-    table = read(path, "frequency", "onoise", "inoise", "sumnet_resistor", "xhigh_resistors", "filter_sinks")
+    table = read(path, "frequency", "onoise", "inoise")
     frequency = table["frequency"]
     check_increasing(path, "frequency", frequency)
     if frequency[0] <= 0:
         fail(f"{path}: frequency must be positive")
-    for name in ("onoise", "inoise", "sumnet_resistor", "xhigh_resistors", "filter_sinks"):
+    for name in ("onoise", "inoise"):
         if np.any(table[name] < 0):
             fail(f"{path}: {name} is negative")
     if np.any(table["inoise"] == 0):
         fail(f"{path}: inoise is zero, the gain from Vx is undefined")
 
+    devices_path = directory / "noise_devices.dat"
+    spectra = read_spectra(devices_path)
+    if "frequency" not in spectra or len(spectra["frequency"]) != len(frequency) \
+            or np.any(np.abs(spectra["frequency"] / frequency - 1) > 1e-6):
+        fail(f"{devices_path}: frequencies differ from {path}")
+    devices = device_spectra(devices_path, spectra)
+    for device, (total, flicker) in devices.items():
+        if np.any(total < 0) or np.any(flicker < 0) or np.any(flicker > total * (1 + 1e-6)):
+            fail(f"{devices_path}: {device} has a negative spectrum or a flicker part above its total")
+
+    # A missing device would leave the output short of its own total.
+    power = {group: np.zeros_like(frequency) for group, _ in NOISE_GROUPS}
+    flicker_power = np.zeros_like(frequency)
+    for device, (total, flicker) in devices.items():
+        power[group_of(device)] += total ** 2
+        flicker_power += flicker ** 2
+    summed = sum(power.values())
+    mismatch = np.max(np.abs(summed - table["onoise"] ** 2) / table["onoise"] ** 2)
+    if mismatch > SUM_TOLERANCE:
+        fail(f"{devices_path}: the device spectra add up to {mismatch * 100:.3g} % off the output noise")
+
+    # A silent poly resistor voids the estimate, so it prints no noise figure.
+    bodies = [device for device in devices if device.endswith(".rbody") and group_of(device) != "bench"]
+    if SUMNET_RESISTOR not in devices:
+        fail(f"{devices_path}: no spectrum of the sumnet resistor {SUMNET_RESISTOR}")
+    for device in bodies:
+        if np.all(devices[device][0] == 0):
+            fail(f"{devices_path}: {device} makes no noise, ngspice has silenced res_high_po")
+    if np.all(power["xhigh_resistors"] == 0):
+        fail(f"{devices_path}: the res_xhigh_po bodies make no noise")
+
     low, high = NOISE_BAND
     output = band_power(path, frequency, table["onoise"], low, high)
     referred = band_power(path, frequency, table["inoise"], low, high)
-    sumnet = band_power(path, frequency, table["sumnet_resistor"], low, high)
-    xhigh = band_power(path, frequency, table["xhigh_resistors"], low, high)
-    sinks = band_power(path, frequency, table["filter_sinks"], low, high)
-
-    # A silent poly resistor voids the estimate, so it prints no noise figure.
-    if sumnet <= 0:
-        fail(f"{path}: the sumnet resistor makes no noise, ngspice has silenced res_high_po")
-    if xhigh <= 0:
-        fail(f"{path}: the res_xhigh_po bodies make no noise")
+    white = np.maximum(table["onoise"] ** 2 - flicker_power, 0)
 
     report("gain_vx", table["onoise"][0] / table["inoise"][0])
     report("noise_uv_rms", math.sqrt(output) * 1e6)
     report("density_nv_rthz", math.sqrt(referred / (high - low)) * 1e9)
-    report("sumnet_resistor_uv_rms", math.sqrt(sumnet) * 1e6)
-    report("xhigh_resistors_uv_rms", math.sqrt(xhigh) * 1e6)
-    report("filter_sinks_uv_rms", math.sqrt(sinks) * 1e6)
+    report("density_10hz_uv_rthz", spot(path, frequency, table["onoise"], SPOT) * 1e6)
+    report("flicker_uv_rms", math.sqrt(band_power(path, frequency, np.sqrt(flicker_power), low, high)) * 1e6)
+    report("flicker_corner_hz", flicker_corner(path, frequency, np.sqrt(flicker_power), np.sqrt(white)))
+    report("sumnet_resistor_uv_rms",
+           math.sqrt(band_power(path, frequency, devices[SUMNET_RESISTOR][0], low, high)) * 1e6)
+    for group, _ in NOISE_GROUPS:
+        share = band_power(path, frequency, np.sqrt(power[group]), low, high)
+        report(f"{group}_uv_rms", math.sqrt(share) * 1e6)
+        report(f"{group}_share_pct", share / output * 100)
+        report(f"{group}_10hz_uv_rthz", spot(path, frequency, np.sqrt(power[group]), SPOT) * 1e6)
 
 
 BENCHES = {bench.__name__: bench for bench in (
