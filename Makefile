@@ -16,7 +16,7 @@ SHELL := /bin/bash
 # signoff/schematic.toml for the benches that read device internals.
 SIM_CONFIG := $(PYTHON) tools/sim_config.py
 
-.PHONY: sim model-check test unit schematic layout layout-plot signoff extract crossings offset-split linearity-resistor-loads datasheet sweep-linearity thd clean
+.PHONY: sim model-check test unit schematic layout layout-plot signoff extract crossings offset-split linearity-resistor-loads k-ibias datasheet sweep-linearity thd clean
 
 # WHOLE CHANNEL AT ONE POINT
 sim: layout
@@ -133,6 +133,22 @@ linearity-resistor-loads:
 		--bench core_dc --out build/resistor_loads/resistor_loads.toml
 	{ signoff sim build/resistor_loads/triode_loads.toml core_dc -j $(JOBS) && \
 	  signoff sim build/resistor_loads/resistor_loads.toml core_dc -j $(JOBS); } | tee runs/linearity_resistor_loads.log
+
+# k against the bias current, core_dc at tt with ibias 10 % below and above 1 uA. The bench's
+# ibias line becomes a corner parameter in a copy under build/, and its includes follow the copy.
+K_IBIAS_CORNERS := ibias_0u9:tt:1.8:27:ibias_ua=0.9 ibias_1u0:tt:1.8:27:ibias_ua=1.0 \
+	ibias_1u1:tt:1.8:27:ibias_ua=1.1
+
+k-ibias: layout
+	@mkdir -p build/k_ibias runs
+	sed -e 's|^\.include bridge\.spice$$|.include ../../benches/bridge.spice|' \
+		-e 's|^\.include \.\./circuits/|.include ../../circuits/|' \
+		-e 's|^ibias vdd ibias dc 1u$$|ibias vdd ibias dc {ibias_ua*1e-6}|' benches/core_dc.sp > build/k_ibias/core_dc.sp
+	grep -q 'ibias_ua' build/k_ibias/core_dc.sp
+	$(SIM_CONFIG) $(K_IBIAS_CORNERS:%=--corner %) --bench core_dc --out build/k_ibias/k_ibias.toml
+	sed -i 's|^deck = "benches/core_dc.sp"$$|deck = "build/k_ibias/core_dc.sp"|' build/k_ibias/k_ibias.toml
+	grep -q 'build/k_ibias/core_dc.sp' build/k_ibias/k_ibias.toml
+	signoff sim build/k_ibias/k_ibias.toml core_dc -j $(JOBS) | tee runs/k_ibias.log
 
 # DATASHEET
 # Tables come from the last signoff run and runs/, the curves from one run at tt of the benches

@@ -107,14 +107,16 @@ xmfs vfs vfs s vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 * TRIODE LOAD PAIR AND CM REPLICA
 .subckt core_load op on rep vgt ibc vss vdd
-xmtp op vgt vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=9 ad=0.32 as=0.32 pd=2.78 ps=2.78 ; R_T about 80k at Vov - Vds 0.45 V
-xmtn on vgt vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=9 ad=0.32 as=0.32 pd=2.78 ps=2.78
+xmtp op vgt vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=6.6 ad=0.21 as=0.21 pd=2.06 ps=2.06 ; narrow and short, so that their channel charge loads op and on little
+xmtn on vgt vss vss sky130_fd_pr__nfet_01v8 w=0.74 l=6.6 ad=0.21 as=0.21 pd=2.06 ps=2.06
 
 * The replica drain sits at the output CM, and vgt = vcm + Vgs(weak inversion) + Iref Rb,
 * so the loads' Vov - Vds is set by Iref Rb.
-* two devices in series make 0.35 of a load, for I_h/2 + Iref
-xmtrep_a rep vgt rep_mid vss sky130_fd_pr__nfet_01v8 w=1.1 l=13 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xmtrep_b rep_mid vgt vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=13 ad=0.32 as=0.32 pd=2.78 ps=2.78
+* two devices in series make 0.34 of a load, for I_h/2 + Iref
+* They share the loads' length, so the replica follows the loads' threshold over temperature
+* and the output CM over the signal, which removes most of the loads' expansion.
+xmtrep_a rep vgt rep_mid vss sky130_fd_pr__nfet_01v8 w=0.5 l=6.6 ad=0.14 as=0.14 pd=1.58 ps=1.58
+xmtrep_b rep_mid vgt vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=6.6 ad=0.14 as=0.14 pd=1.58 ps=1.58
 xmgt_src_1 vgt ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Iref 0.5 uA
 xmgt_src_2 vgt ibc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb vgt ngt vss sky130_fd_pr__res_high_po w=0.35 l=1000 ; about 930k, between k at ff, high resistors and linearity at ss, low resistors

@@ -149,3 +149,36 @@ Each failure below was met while the first-cut channel was brought up on the sch
 - Seen in make thd: the model reads 0.51 % THD at 400 mVpp against 0.77 % from core_thd on the transistors.
 - Cause: the model carries the core's DC curve behind one pole. The transistors' own DC curve at Vy = 200 mV gives 0.52 % for the same sine, so about a quarter of a percent of third harmonic appears only at 100 kHz. It is not traced yet; the servo loop, which follows the input at DC but not at 100 kHz, is a candidate.
 - Not fixed. The THD record on the model reads low by that amount, and runs/thd.csv keeps the transistor point beside it.
+
+## Output flicker density above its 10 Hz goal
+
+- Seen in the noise bench of signoff/schematic.toml at tt: 9.81 uV/rtHz at 10 Hz against the project goal of 6 uV/rtHz, with every filter tail, PMOS copy and sink at L = 8 um.
+- Cause: the core alone gives 7.44 uV/rtHz at 10 Hz, mostly the flicker noise of the squarers and the mirror inputs, so no filter sizing reaches 6 uV/rtHz. In the filter only the first integrator's sinks and trims and the tails of gm1 and gm2 count at 10 Hz. Once k was raised (next note), the core's share rose with the output to 8.20 uV/rtHz, while the noise referred to Vx did not.
+- Attempts, each run with the noise bench of signoff/schematic.toml and the startup and cmfb_loop benches of signoff/onadem.toml at the four locked corners. The first row's start-up ran on the extracted core, the others on the schematic copy of the core:
+
+| Attempt | 10 Hz at tt (uV/rtHz) | Output noise (uV rms) | Start-up (us) | Result |
+|---|---|---|---|---|
+| Tails, PMOS copies and sinks from L = 8 to L = 12 um at 1.5 times the width, first core | 8.80 | 119.0 to 157.7 | 137.4 to 159.9 | kept as a step |
+| The same with a raised core (loads 0.68/6.6 um) and the filter input pairs at 120 um | 9.49 | 124.7 to 164.9 | 137.4 to 160.4 | kept as a step |
+| Also the sinks at L = 16 um and the trims and CMFB diodes at 24/12 | 9.04 | 119.8 to 160.0 | 189.3 to 216.3 | dropped, start-up over 200 us |
+| Also the trims and CMFB diodes at 24/12, the sinks at L = 12 um | 9.32 | 122.6 to 162.5 | 140.6 to 159.7 | kept, cmfb_pm 73.1 deg at least |
+
+- With the kept core (next note), `signoff run signoff/schematic.toml` reads 9.31 uV/rtHz at 10 Hz at tt and 122.8 to 160.5 uV rms (runs/noise.log). Not met. noise_10hz stands in signoff/pending. Its lever is now the area of the core's squarers and mirror inputs, whose gates sit on the level shifters' pole.
+
+## k under 3.7 at tt
+
+- Seen in core_dc: k through the bench bridge was 3.50 at tt on the extracted core, 12.5 % under the specification's 4 1/V.
+- Cause: k follows 1/(K_T u), where u is the loads' Vov - Vds. The replica, two devices of 1.1/13 um against loads of 1.1/9 um, took a smaller share of the signal's common mode than the loads, so u fell as the signal rose and the loads expanded. Raising k through K_T alone made that worse.
+- Attempts, core_dc and core_ac on the schematic copy at tt, ss_hot and the low-resistor crossings unless the row says otherwise:
+
+| Change | k at tt | Worst linearity (% FS) | Bandwidth at ss_hot (MHz) | Result |
+|---|---|---|---|---|
+| Loads 1.1/9.6, replica 1.1/13.9 | 3.76 | 3.19, ss, 1.62 V, 85 C, low R | 5.60 | failed linearity and bandwidth |
+| Loads 1.1/10.5, replica 1.1/18 | 3.51 | 0.57 | 5.70 | k short, the longer loads put more channel charge on op and on |
+| Loads 0.7/6.8 or 0.6/5.8, replica 1.1/18 | 3.94, 4.04 | 2.31, 3.33 | 5.54, 5.44 | k rose with temperature, spread and bandwidth lost |
+| Loads 0.68/6.6, replica 0.42/6.6, on the extraction | 3.79 | 1.34 | 5.45 | failed bandwidth, and the core CM rose 37 mV at ss_hot, leaving the vgt source 9.7 mV of headroom |
+| The same with the filter input pairs at W = 120 um, on the extraction | 3.79 | 1.34 | 6.59 | headroom still failed |
+| Loads 0.68/6.6 or 0.8/6.6, replica 0.6/6.6 | 6.24, 3.90 | 174.8, 4.54 | 5.50, 7.00 | u near zero at low resistors |
+| Loads 0.74/6.6, replica 0.5/6.6, filter input pairs 120 um | 3.81 | 1.83 | 7.04 | kept |
+
+- Fix: the loads are 0.74/6.6 um and the replica two 0.5/6.6 um devices in series, at the loads' length, so it follows their threshold over temperature and the output CM over the signal. The filter's input pairs went from W = 200 um to 120 um, since their overlap capacitance was the largest load on op and on. V_r = I_ref R_b is unchanged. On the extraction, make crossings gives k from 3.18 to 4.39 and linearity at most 1.99 % FS, bandwidth at least 6.83 MHz, mirror loop margin at least 62.9 degrees and headroom at least 56.7 mV, and 53.0 mV with the filter's temperature coefficient at ss, 1.62 V, 85 C with low resistors. `make k-ibias` gives k of 4.18, 3.78 and 3.46 at 0.9, 1.0 and 1.1 uA.
