@@ -170,25 +170,28 @@ k-ibias: layout
 
 # DATASHEET
 # Tables come from the last signoff run and runs/, the curves from one run at tt of the benches
-# below (about 1 minute on three cores). Plotting needs matplotlib, which lives in its own venv.
-DATASHEET_BENCHES := core_dc core_ac demod noise datasheet_filter datasheet_power
+# below (about 1 minute on three cores) and the noise curve from signoff/schematic.toml, where the
+# noise bench runs. Plotting needs matplotlib, which lives in its own venv.
+DATASHEET_BENCHES := core_dc core_ac demod datasheet_filter datasheet_power
 empty :=
 space := $(empty) $(empty)
 DATASHEET_RUN := build/signoff/datasheet.sim.$(subst $(space),+,$(DATASHEET_BENCHES))/spec
+NOISE_RUN := build/signoff/schematic.sim.noise/spec
 VENV := build/venv
 
 $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q matplotlib numpy
 
-datasheet: layout $(VENV)/bin/python
+datasheet: layout schematic $(VENV)/bin/python
 	@mkdir -p build/datasheet
 	{ cat signoff/onadem.toml && printf '%s\n' '' '[[bench]]' 'name = "datasheet_filter"' \
 		'deck = "benches/datasheet_filter.sp"' '' '[[bench]]' 'name = "datasheet_power"' \
 		'deck = "benches/datasheet_power.sp"'; } > build/datasheet/datasheet.toml
 	signoff sim build/datasheet/datasheet.toml $(DATASHEET_BENCHES) --corner tt -j 3
-	$(VENV)/bin/python tools/datasheet_plots.py --curves $(DATASHEET_RUN)
-	$(PYTHON) tools/datasheet.py --curves $(DATASHEET_RUN)
+	signoff sim signoff/schematic.toml noise --corner tt
+	$(VENV)/bin/python tools/datasheet_plots.py --curves $(DATASHEET_RUN) --noise $(NOISE_RUN)
+	$(PYTHON) tools/datasheet.py --curves $(DATASHEET_RUN) --noise $(NOISE_RUN)
 
 # LONG RECORDS ON THE MODEL
 # records_fit fits the model to the block runs at each corner, as model_check does, and the model then

@@ -81,7 +81,15 @@ def test_row_cells(tmp_path):
 def test_noise_log():
     lines, records = datasheet.noise_table(CASES / "datasheet_noise.log")
     assert records["ss_hot"]["noise_uv_rms"] == pytest.approx(166)
-    assert "| tt | 0.700 | 150 | 3.20 | 110 | 31 | 3.4 |" in lines
+    assert "| tt | 150 | 9.31 | 1085 | 3.20 | 8.2 | 85.3 | 41.6 | 12.8 | 96.8 | 0.1 | 31.5 |" in lines
+
+
+def test_noise_log_missing_group(tmp_path):
+    text = (CASES / "datasheet_noise.log").read_text()
+    path = tmp_path / "noise.log"
+    path.write_text(text.replace("core_uv_rms=66.6, ", ""))
+    with pytest.raises(DatasheetError, match="noise ss_cold has no core_uv_rms"):
+        datasheet.noise_table(path)
 
 
 # BAD INPUT
@@ -148,7 +156,8 @@ def test_readme_without_ports(tmp_path):
 
 def test_command_fails_loudly(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tools/datasheet.py"), "--root", str(tmp_path),
-                             "--curves", str(tmp_path / "none"), "--out", str(tmp_path / "datasheet.md")],
+                             "--curves", str(tmp_path / "none"), "--noise", str(tmp_path / "none"),
+                             "--out", str(tmp_path / "datasheet.md")],
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "no such file" in result.stderr

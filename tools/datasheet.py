@@ -19,7 +19,7 @@ SQUARES = 300
 BRIDGE_RS = 10e3  # ohm per x wire
 REFERENCE_RR = 1e3  # ohm per y wire
 NOISE_BAND = "1 Hz to 5 kHz"
-CURVE_BENCHES = ("core_dc", "core_ac", "demod", "noise", "datasheet_filter", "datasheet_power")
+CURVE_BENCHES = ("core_dc", "core_ac", "demod", "datasheet_filter", "datasheet_power")
 DRAWN = ("sumnet", "mult_core", "bias")  # blocks with a layout script and a configuration of their own
 K_IBIAS = ("ibias_0u9", "ibias_1u0", "ibias_1u1")  # corners of make k-ibias, 0.9, 1.0 and 1.1 uA
 
@@ -280,23 +280,28 @@ def readme_parts(path):
 
 # RECORDS IN runs/
 
+NOISE_GROUPS = (("sumnet", "sumnet"), ("core", "core"), ("tails", "filter tails"), ("input_pairs", "input pairs"),
+                ("filter_sinks", "sinks and trims"), ("cmfb", "CMFB"), ("xhigh_resistors", "res_xhigh_po"))
+
+
 def noise_table(path):
     records = {record["corner"]: record["figures"] for record in read_log(path) if record["bench"] == "noise"}
     missing = [corner for corner in CORNERS if corner not in records]
     if missing:
         raise DatasheetError(f"{path}: no noise record at {', '.join(missing)}")
-    lines = ["| Corner | Gain from Vx | Output noise (uV rms) | Vx-referred density (uV/rtHz) "
-             "| Filter sinks (uV rms) | res_xhigh_po bodies (uV rms) | One sumnet resistor (uV rms) |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Output noise (uV rms) | At 10 Hz (uV/rtHz) | Flicker corner (Hz) "
+             "| Vx-referred density (uV/rtHz) | " + " | ".join(title for _, title in NOISE_GROUPS) + " |",
+             "|---|---|---|---|---|" + "---|" * len(NOISE_GROUPS)]
     for corner in CORNERS:
         figures = records[corner]
-        for name in ("gain_vx", "noise_uv_rms", "density_nv_rthz", "sumnet_resistor_uv_rms",
-                     "xhigh_resistors_uv_rms", "filter_sinks_uv_rms"):
+        names = ["noise_uv_rms", "density_10hz_uv_rthz", "flicker_corner_hz", "density_nv_rthz"]
+        names += [f"{group}_uv_rms" for group, _ in NOISE_GROUPS]
+        for name in names:
             if name not in figures:
                 raise DatasheetError(f"{path}: noise {corner} has no {name}")
-        lines.append(f"| {corner} | {figures['gain_vx']:.3f} | {figures['noise_uv_rms']:.0f} "
-                     f"| {figures['density_nv_rthz'] / 1e3:.2f} | {figures['filter_sinks_uv_rms']:.0f} "
-                     f"| {figures['xhigh_resistors_uv_rms']:.0f} | {figures['sumnet_resistor_uv_rms']:.1f} |")
+        shares = " | ".join(f"{figures[f'{group}_uv_rms']:.1f}" for group, _ in NOISE_GROUPS)
+        lines.append(f"| {corner} | {figures['noise_uv_rms']:.0f} | {figures['density_10hz_uv_rthz']:.2f} "
+                     f"| {figures['flicker_corner_hz']:.0f} | {figures['density_nv_rthz'] / 1e3:.2f} | {shares} |")
     return lines, records
 
 
@@ -460,9 +465,9 @@ def generate(args):
 
     power_lines, power_total = power_table(curves / "datasheet_power/tt/run.log")
     filter_dc, filter_f3db = filter_corner(curves / "datasheet_filter/tt/datasheet_filter.dat")
-    for bench, name in (("core_dc", "core_dc.dat"), ("core_ac", "core_ac.dat"), ("demod", "demod.dat"),
-                        ("noise", "noise.dat")):
+    for bench, name in (("core_dc", "core_dc.dat"), ("core_ac", "core_ac.dat"), ("demod", "demod.dat")):
         need(curves / bench / "tt" / name)
+    need(Path(args.noise) / "noise" / "tt" / "noise.dat")
 
     low_r = SQUARES * (SHEET[0] - SHEET[1]) / 1e3
     high_r = SQUARES * (SHEET[0] + SHEET[1]) / 1e3
@@ -558,12 +563,16 @@ def generate(args):
          "with a generator of the body's value, and prints that contribution.",
          "- The bench prints the contribution of one sumnet res_high_po resistor, and its post script prints "
          "no noise figure when that is zero.",
-         "- The filter's current sinks and their CMFB trims give the largest share of the output noise, "
-         "mostly flicker noise. It sits at baseband in the real lock-in as well, so the Vx-referred figure "
-         "overstates only the noise that the multiplier would mix down from 100 kHz.",
-         "- The columns after the density give single contributions, each integrated over the same band.", ""])
+         "- The filter's sinks and trims and the core give most of the output noise, much of it flicker "
+         "noise below about 1 kHz. It sits at baseband in the real lock-in as well, so the Vx-referred "
+         "figure overstates only the noise that the multiplier would mix down from 100 kHz.",
+         "- The last seven columns split the output noise by device group, each integrated over the same "
+         "band. The groups add in power, with the bias and the bench's own sources left out.",
+         "- The bench restores resistor noise on terminals inside the filter, so it runs on the schematic "
+         "of every block (signoff/schematic.toml), where the rows output_noise and noise_10hz hold it.", ""])
     add(noise_lines)
-    add(["", "From runs/noise.log (`signoff sim signoff/onadem.toml noise`, extracted core).", ""])
+    add(["", "From runs/noise.log (`signoff run signoff/schematic.toml`, every block from its schematic, the "
+         "core with its extracted wiring as wire loads).", ""])
 
     add(["## Curves", "",
          f"Every curve is from {run_note}, which simulates its benches at tt, 1.8 V, 27 C on the extracted "
@@ -585,8 +594,9 @@ def generate(args):
          "(benches/demod.sp).", ""])
     add(figure_line(doc, "datasheet_settling.png", "Demodulated output settling"))
     add(["### Noise spectrum", "",
-         "Differential output noise density and its Vx-referred value, Vy at 200 mV DC (benches/noise.sp). "
-         "This is an estimate from .noise.", ""])
+         "Differential output noise density and its Vx-referred value, Vy at 200 mV DC (benches/noise.sp), "
+         "with the 10 Hz density and the flicker corner marked. This is an estimate from .noise, run at tt "
+         "on the schematic configuration (`signoff sim signoff/schematic.toml noise --corner tt`).", ""])
     add(figure_line(doc, "datasheet_noise.png", "Noise spectrum"))
 
     add(["### Linearity error and THD against amplitude", ""])
@@ -631,6 +641,7 @@ def generate(args):
 def main():
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md from the last sign-off run and runs/.")
     parser.add_argument("--curves", required=True, help="spec folder of the datasheet's curve run")
+    parser.add_argument("--noise", required=True, help="spec folder of the noise run on the schematic configuration")
     parser.add_argument("--root", default=".", help="project root")
     parser.add_argument("--out", default="doc/datasheet.md")
     args = parser.parse_args()

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from datasheet import DatasheetError, read_columns  # noqa: E402
+from datasheet import DatasheetError, read_columns, read_figures  # noqa: E402
 
 SIZE = (6.0, 3.4)  # in
 DPI = 90
@@ -74,11 +74,19 @@ def settling(curves, doc):
     save(figure, doc / "datasheet_settling.png")
 
 
-def noise(curves, doc):
-    table = read_columns(curves / "noise/tt/noise.dat", "frequency", "onoise", "inoise")
+def noise(run, doc):
+    table = read_columns(run / "noise/tt/noise.dat", "frequency", "onoise", "inoise")
+    figures = read_figures(run / "noise/tt/post.log")
+    missing = [name for name in ("density_10hz_uv_rthz", "flicker_corner_hz") if name not in figures]
+    if missing:
+        raise DatasheetError(f"{run}/noise/tt/post.log: no {', '.join(missing)}")
     figure, axis = axes("frequency (Hz)", "density (nV/rtHz)")
     axis.loglog(table["frequency"], table["onoise"] * 1e9, label="output")
     axis.loglog(table["frequency"], table["inoise"] * 1e9, label="referred to Vx")
+    axis.plot([10.0], [figures["density_10hz_uv_rthz"] * 1e3], "o", color="black",
+              label=f"{figures['density_10hz_uv_rthz']:.2f} uV/rtHz at 10 Hz")
+    axis.axvline(figures["flicker_corner_hz"], color="grey", linestyle="--",
+                 label=f"flicker corner {figures['flicker_corner_hz']:.0f} Hz")
     axis.legend(fontsize=8)
     save(figure, doc / "datasheet_noise.png")
 
@@ -86,12 +94,14 @@ def noise(curves, doc):
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's curves from its curve run.")
     parser.add_argument("--curves", required=True, help="spec folder of the datasheet's curve run")
+    parser.add_argument("--noise", required=True, help="spec folder of the noise run on the schematic configuration")
     parser.add_argument("--doc", default="doc")
     args = parser.parse_args()
     curves, doc = Path(args.curves), Path(args.doc)
     try:
-        for draw in (dc_transfer, core_response, filter_response, settling, noise):
+        for draw in (dc_transfer, core_response, filter_response, settling):
             draw(curves, doc)
+        noise(Path(args.noise), doc)
     except DatasheetError as error:
         print(f"datasheet_plots.py: {error}", file=sys.stderr)
         return 1
