@@ -181,4 +181,4 @@ Each failure below was met while the first-cut channel was brought up on the sch
 | Loads 0.68/6.6 or 0.8/6.6, replica 0.6/6.6 | 6.24, 3.90 | 174.8, 4.54 | 5.50, 7.00 | u near zero at low resistors |
 | Loads 0.74/6.6, replica 0.5/6.6, filter input pairs 120 um | 3.81 | 1.83 | 7.04 | kept |
 
-- Fix: the loads are 0.74/6.6 um and the replica two 0.5/6.6 um devices in series, at the loads' length, so it follows their threshold over temperature and the output CM over the signal. The filter's input pairs went from W = 200 um to 120 um, since their overlap capacitance was the largest load on op and on. V_r = I_ref R_b is unchanged. On the extraction, make crossings gives k from 3.18 to 4.39 and linearity at most 1.99 % FS, bandwidth at least 6.83 MHz, mirror loop margin at least 62.9 degrees and headroom at least 56.7 mV, and 53.0 mV with the filter's temperature coefficient at ss, 1.62 V, 85 C with low resistors. `make k-ibias` gives k of 4.18, 3.78 and 3.46 at 0.9, 1.0 and 1.1 uA.
+- Fix: the loads are 0.74/6.6 um and the replica two 0.5/6.6 um devices in series, at the loads' length, so it follows their threshold over temperature and the output CM over the signal. The filter's input pairs went from W = 200 um to 120 um, since their overlap capacitance was the largest load on op and on. V_r = I_ref R_b is unchanged. On the extraction, make crossings gives k from 3.18 to 4.39 and linearity at most 1.99 % FS, bandwidth at least 6.83 MHz, mirror loop margin at least 62.9 degrees and headroom at least 56.7 mV, and 53.0 mV with the filter's temperature coefficient at ss, 1.62 V, 85 C with low resistors. `make k-ibias` gives k of 4.18, 3.78 and 3.46 at 0.9, 1.0 and 1.1 uA. In `signoff run signoff/onadem.toml` k is 3.55 to 4.10 over the locked corners, bandwidth 6.71 MHz at ss_hot, power 56.0 uW at tt and start-up 140.8 to 159.8 us. The offset sigma at tt rose from 6.11 mV to 9.08 mV, within the 10 mV limit but with little room; its split by block is not yet run.
