@@ -35,7 +35,7 @@ xdiode_spill spill spill vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.
 * BIAS
 xdiode ibf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=12 ad=41.76 as=41.76 pd=288.58 ps=288.58 ; three tail units, 0.475 uA
 xcopy_cm vcmf_mid ibf vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; one tail unit
-xres_mid vcmf_mid vcmf vss sky130_fd_pr__res_xhigh_po w=1 l={340*filter_res_scale} ; middle nodes 120 mV higher, so the stacked sinks keep 50 mV at low resistors and k = 4.2
+xres_mid vcmf_mid vcmf vss sky130_fd_pr__res_xhigh_po w=1 l={340*filter_res_scale} ; middle nodes 120 mV higher, so the stacked sinks keep 50 mV at low resistors and the largest core output swing
 xres_cm vcmf vcmf_low vss sky130_fd_pr__res_xhigh_po w=1 l={142*filter_res_scale} ; a fifth of vcmf, 0.25 V at one tail current
 xres_cm_high vcmf_low vss vss sky130_fd_pr__res_high_po w=0.35 l=1205 ; 1.13 MOhm, rises with temperature where res_xhigh_po falls, so the output sinks keep room when hot
 xcopy_sink ncasc ibf vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=12 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; one tail unit
