@@ -12,7 +12,7 @@ ibias vdd_reference ibias dc 1u
 * CHANNEL BY BLOCK
 * The channel's wire loads carry no DC current and are left out.
 xsum xp xn yp yn sp sn dp dn 0 sumnet
-xcore sp sn dp dn op on ibc vdd_core 0 mult_core
+xcore sp sn dp dn op on ibc enb vdd_core 0 mult_core
 xfilt op on outp outn ibf vdd_reference enb vdd_filter 0 filter
 xbias ibias ibc ibf vdd_reference enb vdd_reference 0 bias
 

@@ -1,6 +1,6 @@
 .subckt channel xp xn yp yn outp outn ibias en vdd vss
 xsum xp xn yp yn sp sn dp dn vss sumnet
-xcore sp sn dp dn op on ibc vdd vss mult_core
+xcore sp sn dp dn op on ibc enb vdd vss mult_core
 xfilt op on outp outn ibf en enb vdd vss filter
 xbias ibias ibc ibf en enb vdd vss bias
 

@@ -127,7 +127,7 @@ xmgt_4 ngt ngt rep vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 
 .ends core_load
 
 * CORE
-.subckt mult_core sp sn dp dn op on ibc vdd vss
+.subckt mult_core sp sn dp dn op on ibc enb vdd vss
 xbias ibc nbias vctl gcm s vfs vdd vss core_bias
 xhalfa sp sn s xa xa ga gpa gna op rep ibc nbias vdd vss core_half
 xhalfb dp dn s xb xb gb gpb gnb on rep ibc nbias vdd vss core_half
@@ -141,4 +141,13 @@ xrcm_pa gpa gcm vss sky130_fd_pr__res_high_po w=0.35 l=1200
 xrcm_na gna gcm vss sky130_fd_pr__res_high_po w=0.35 l=1200
 xrcm_pb gpb gcm vss sky130_fd_pr__res_high_po w=0.35 l=1200
 xrcm_nb gnb gcm vss sky130_fd_pr__res_high_po w=0.35 l=1200
+
+* POWER-DOWN
+* Parking ibc turns off every PMOS unit but leaves the squarer gates floating near 0.7 V, where the
+* squarers, mirrors and loads stay weakly on. Pulling the gates to vss turns them off, and gcm and the
+* servo replica with them.
+xpd_pa gpa enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum width, the least load on the gate, and long enough to part the drawn columns
+xpd_na gna enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd_pb gpb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpd_nb gnb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends mult_core

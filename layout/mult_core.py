@@ -21,6 +21,7 @@ LOAD = (0.74, 6.6)
 LOAD_REPLICA = (0.5, 6.6)     # xmtrep_a and xmtrep_b in series
 VCR = (0.42, 7.2)             # a finger for each core_vcr
 VCR_FOLLOWER = (0.42, 15)
+PULL_DOWN = (0.42, 1)         # the squarer gates' power-down switches, a finger each, long enough to part the met2 columns
 TAP_RES = (0.35, 1200, 12)    # each of the four gcm taps
 RB = (0.35, 1000, 10)
 RCOMP = (0.35, 109.5, 12)     # 110 um within 1 %, in short segments to stand beside its cap
@@ -46,7 +47,7 @@ SHIELDED = ("gpa", "gna", "gpb", "gnb")  # squarer gates
 LOOP = ("xa", "xb", "ga", "gb", "op", "on")  # mirror loop and outputs, kept clear of every other track
 QUIET = ("ibc", "gcm", "vgt", "ngt", "nbias", "vctl", "vfs_mid", "sq_rep_mid", "rep_mid")
 # ports, then the nets that benches probe
-LABELS = ("sp", "sn", "dp", "dn", "op", "on", "ibc", "vdd", "vss", "s", "xa", "xb", "ga", "gb",
+LABELS = ("sp", "sn", "dp", "dn", "op", "on", "ibc", "enb", "vdd", "vss", "s", "xa", "xb", "ga", "gb",
           "gpa", "gna", "gpb", "gnb", "vctl", "gcm", "rep", "vgt", "nbias", "vfs")
 
 
@@ -307,7 +308,8 @@ def build():
 
     # SQUARERS, SERVO REPLICA AND VCR
     # pA nA pB nB over nB pB nA pA, dummies at both ends of each row, and the servo's replica
-    # beside them in its own island, its two series devices in common centroid about s
+    # beside them in its own island, its two series devices in common centroid about s.
+    # The gates' pull-downs stand right beside the bottom row, so that the gate tracks grow least.
     plan.band([island("squarer_top", "nfet", SQUARER, ["s", "xa", "s", "xb", "s"],
                       ["gpa", "gna", "gpb", "gnb"], "vss"),
                island("squarer_replica", "nfet", SQUARER_REPLICA, ["vctl", "sq_rep_mid", "s", "sq_rep_mid", "vctl"],
@@ -315,6 +317,8 @@ def build():
                island("vcr", "nfet", VCR, ["vss", "s", "vss"], ["vctl"], "vss")], flip=True)
     plan.band([island("squarer_bottom", "nfet", SQUARER, ["s", "xb", "s", "xa", "s"],
                       ["gnb", "gpb", "gna", "gpa"], "vss"),
+               island("pull_down_a", "nfet", PULL_DOWN, ["gpa", "vss", "gna"], ["enb"], "vss", dummies=False),
+               island("pull_down_b", "nfet", PULL_DOWN, ["gpb", "vss", "gnb"], ["enb"], "vss", dummies=False),
                island("vcr_follower", "nfet", VCR_FOLLOWER, ["vss", "s", "vss"], ["vfs"], "vss")])
 
     # MIRRORS AND LOADS

@@ -182,9 +182,9 @@ Each failure below was met while the first-cut channel was brought up on the sch
 
 ## Power-down current at the cold corners
 
-- Seen in powerdown: with en low the channel draws 8.89 nA at tt, within the 20 nA row, but 28.9 nA at ss_cold and 55.6 nA at ff_cold (2.04 nA at ss_hot), so the stretch row powerdown_corners is not met at the cold corners.
-- Cause: the core draws nearly all of it. Its squarer gates, whose level-shifter sources are parked, float at 0.69 V at tt and 0.81 V at ff_cold while the level shifters' gates sit at 0.2 V, so the squarers stay weakly on, and the mirrors and triode loads carry their current. The level holds: a diagnostic copy of the bench with the core's schematic read 8.10 to 8.13 nA at tt and 52.5 to 52.6 nA at ff_cold from 9 ms to 100 ms after en fell, and 8.5 nA and 54.3 nA over the bench's own window (runs/powerdown.log). The filter and bias draw 0.024 nA and 0.007 nA of it at ff_cold.
-- Not fixed: none of the core's ports reaches those nets. Parking ibc already turns off every PMOS unit of the core, and a clamp on op and on would leave the squarers and the mirror inputs on. The fix is a device in mult_core (for example a pull-down on the squarer gates, or a pull-up on s, switched by en) when the core is redrawn.
+- Seen in powerdown: with en low the channel drew 8.89 nA at tt, within the 20 nA row, but 28.9 nA at ss_cold and 55.6 nA at ff_cold (2.04 nA at ss_hot), so the stretch row powerdown_corners was not met at the cold corners.
+- Cause: the core drew nearly all of it. Its squarer gates, whose level-shifter sources are parked, floated at 0.69 V at tt and 0.81 V at ff_cold while the level shifters' gates sat at 0.2 V, so the squarers stayed weakly on, and the mirrors and triode loads carried their current. The level held: a diagnostic copy of the bench with the core's schematic read 8.10 to 8.13 nA at tt and 52.5 to 52.6 nA at ff_cold from 9 ms to 100 ms after en fell, and 8.5 nA and 54.3 nA over the bench's own window (runs/powerdown.log). The filter and bias drew 0.024 nA and 0.007 nA of it at ff_cold. Parking ibc already turned off every PMOS unit of the core, and a clamp on op and on would have left the squarers and the mirror inputs on.
+- Fix: mult_core takes enb, and four NMOS pull-downs of 0.42/1 um, one on each squarer gate, tie the gates to vss in power-down. gcm follows them through its taps, so the servo replica turns off too. The squarers then carry no current, x rises to vdd and the mirrors and loads turn off with them. The pull-downs stand beside the bottom squarer row, so each gate's wiring grew by only 1.5 to 4 fF. The extracted core draws 0.18 nA at tt and at most 0.39 nA (ss_hot) over the four corners, and its en-high figures (k, linearity, bandwidth, start-up, wake-up and both loop margins) moved by less than 0.5 % (runs/powerdown.log).
 
 ## Output flicker density above its 10 Hz goal
 
@@ -218,3 +218,9 @@ Each failure below was met while the first-cut channel was brought up on the sch
 | Loads 0.74/6.6, replica 0.5/6.6, filter input pairs 120 um | 3.81 | 1.83 | 7.04 | kept |
 
 - Fix: the loads are 0.74/6.6 um and the replica two 0.5/6.6 um devices in series, at the loads' length, so it follows their threshold over temperature and the output CM over the signal. The filter's input pairs went from W = 200 um to 120 um, since their overlap capacitance was the largest load on op and on. V_r = I_ref R_b is unchanged. On the extraction, make crossings gives k from 3.18 to 4.39 and linearity at most 1.99 % FS, bandwidth at least 6.83 MHz, mirror loop margin at least 62.9 degrees and headroom at least 56.7 mV, and 53.0 mV with the filter's temperature coefficient at ss, 1.62 V, 85 C with low resistors. `make k-ibias` gives k of 4.18, 3.78 and 3.46 at 0.9, 1.0 and 1.1 uA.
+
+## Pull-down columns too close at L = 0.5 um
+
+- Seen in `signoff run signoff/mult_core.toml`: KLayout and Magic both reported met2 spacing (m2.2) at the squarer gates' pull-downs, first drawn at 0.42/0.5 um.
+- Cause: a gate's met2 column drops from the middle of its first finger, which at 0.5 um lies only 0.415 um from the strip columns beside it, and a column is 0.37 um wide.
+- Fix: the pull-downs are 1 um long, which parts the columns by 0.295 um. The longer gate also leaks less while en is high.
