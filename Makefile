@@ -189,7 +189,9 @@ datasheet: layout schematic $(VENV)/bin/python
 		'deck = "benches/datasheet_filter.sp"' '' '[[bench]]' 'name = "datasheet_power"' \
 		'deck = "benches/datasheet_power.sp"'; } > build/datasheet/datasheet.toml
 	signoff sim build/datasheet/datasheet.toml $(DATASHEET_BENCHES) --corner tt -j 3
-	signoff sim signoff/schematic.toml noise --corner tt
+	@# noise_10hz is open (signoff/pending), so this run exits 1 at tt, and the post script's record is
+	@# what the curve needs
+	signoff sim signoff/schematic.toml noise --corner tt || grep -q '^density_10hz_uv_rthz = ' $(NOISE_RUN)/noise/tt/post.log
 	$(VENV)/bin/python tools/datasheet_plots.py --curves $(DATASHEET_RUN) --noise $(NOISE_RUN)
 	$(PYTHON) tools/datasheet.py --curves $(DATASHEET_RUN) --noise $(NOISE_RUN)
 

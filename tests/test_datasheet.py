@@ -214,8 +214,8 @@ def powerdown_run(tmp_path, skip=None):
 
 def test_powerdown_table(tmp_path):
     lines = datasheet.powerdown_table(powerdown_run(tmp_path))
-    assert lines[2] == "| tt | 8.0 | 0.002 | 1.80 | 0.010 | 0.020 |"
-    assert lines[5].startswith("| ff_cold | 38.0 |")
+    assert lines[2] == "| tt | 8 | 0.002 | 1.80 | 0.01 | 0.02 |"
+    assert lines[5].startswith("| ff_cold | 38 |")
 
 
 def test_powerdown_table_refuses_a_missing_figure(tmp_path):
@@ -223,3 +223,17 @@ def test_powerdown_table_refuses_a_missing_figure(tmp_path):
         datasheet.powerdown_table(powerdown_run(tmp_path, skip="ss_hot"))
     with pytest.raises(DatasheetError, match="no such file"):
         datasheet.powerdown_table(tmp_path / "nothing")
+
+
+# MISMATCH SAMPLES
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.4), (0.4, 0.2)])
+def test_sample_rows_show_the_worst(tmp_path, first, second):
+    config, spec = project(tmp_path)
+    with (spec / "values.csv").open("a") as handle:
+        handle.write(f"k,ss_hot sample 1,{first},1/V,schematic\nk,ss_hot sample 2,{second},1/V,schematic\n")
+    table = {row["name"]: row for row in datasheet.spec_rows(config, spec, tmp_path)}
+    value, slack, full = table["k"]["corners"]["ss_hot"]
+    assert value == pytest.approx(0.2)  # furthest below the 2.8 minimum
+    assert slack == pytest.approx(-2.6)
+    assert full == "ss_hot, worst of 2 samples"

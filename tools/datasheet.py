@@ -212,9 +212,18 @@ def spec_rows(config, spec_dir, root):
         measured = values.get(spec["name"], {})
         corners = {}
         netlists = set()
+        samples = {}
         for where, (value, unit, netlist, full) in measured.items():
-            corners[where] = (value, margin(spec, value), full)
             netlists.add(netlist)
+            sample = re.fullmatch(r"(\w+) sample \d+", where)
+            if sample:
+                samples.setdefault(sample[1], []).append(value)
+                continue
+            corners[where] = (value, margin(spec, value), full)
+        # a row that every mismatch sample must hold shows its worst sample
+        for corner, readings in samples.items():
+            worst = min(readings, key=lambda value: margin(spec, value))
+            corners[corner] = (worst, margin(spec, worst), f"{corner}, worst of {len(readings)} samples")
         if len(netlists) > 1:
             raise DatasheetError(f"row {spec['name']} comes from more than one netlist")
         rows.append({
@@ -389,8 +398,8 @@ def powerdown_table(spec_dir):
         missing = [name for name in names if name not in figures]
         if missing:
             raise DatasheetError(f"powerdown {corner}: no {', '.join(missing)} in the last signoff run")
-        lines.append(f"| {corner} | {figures['ivdd_na']:.1f} | {figures['ibias_pin_na']:.3f} "
-                     f"| {figures['ibias_pin_v']:.2f} | {figures['outp_mv']:.3f} | {figures['outn_mv']:.3f} |")
+        lines.append(f"| {corner} | {figures['ivdd_na']:.3g} | {figures['ibias_pin_na']:.2g} "
+                     f"| {figures['ibias_pin_v']:.2f} | {figures['outp_mv']:.2g} | {figures['outn_mv']:.2g} |")
     return lines
 
 
@@ -509,7 +518,8 @@ def generate(args):
     add(["", "The figures come from core_dc in the last `signoff run signoff/onadem.toml`, with sumnet, mult_core "
          "and bias extracted.", ""])
     add([f"k follows the bias current inversely, because the loads' overdrive is set by I_ref R_b. At tt "
-         f"(`make k-ibias`, runs/k_ibias.log, core_dc with sumnet, mult_core and bias schematics) k is "
+         f"(`make k-ibias`, runs/k_ibias.log, core_dc with the core extracted and sumnet, filter and bias from "
+         f"their schematics) k is "
          f"{k_points['ibias_0u9']['k']:.2f}, {k_points['ibias_1u0']['k']:.2f} and {k_points['ibias_1u1']['k']:.2f} "
          f"1/V at 0.9, 1.0 and 1.1 uA, about I^{k_exponent:.2f}, with linearity "
          f"{k_points['ibias_0u9']['lin_err_pct']:.2f}, {k_points['ibias_1u0']['lin_err_pct']:.2f} and "
@@ -541,8 +551,8 @@ def generate(args):
          "en low. The row holds it at tt, and the other corners are printed. The figures come from the last "
          "`signoff run signoff/onadem.toml`, with sumnet, mult_core and bias extracted.", ""])
     add(powerdown_lines)
-    add(["", "At the cold corners most of the current flows in the core, whose squarer gates float near 0.7 V "
-         "to 0.8 V with their level-shifter sources parked. The wake-up rows above count settling in the "
+    add(["", "mult_core pulls its squarer gates to vss with en low, which turns off the squarers, the servo "
+         "replica, the mirrors and the loads, so what is left is leakage. The wake-up rows above count settling in the "
          "start-up windows from en rising, with ibias present all along (wake_held) and with ibias "
          "arriving 30 us after en (wake_late).", ""])
 
@@ -611,14 +621,17 @@ def generate(args):
 
     add(["## Records outside CI", "",
          "`make crossings` (runs/crossings.log) runs the resistor and supply crossings with the extracted "
-         "core. Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's "
+         "core, as it was drawn before the squarer gates' power-down pull-downs went in. With en high the pull-downs "
+         "moved k, bandwidth, start-up and the loop margins by less than 0.5 % at the corners run again "
+         "(runs/powerdown.log). Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's "
          "temperature coefficient, which ngspice drops. Headroom and the loop margins run on the schematic.", ""])
     add(crossing_lines)
     for corner, value in short:
         add(["", f"At {corner} the headroom is {value:.1f} mV against the project goal of {goal[0]:g} mV. "
              "This crossing is unmet and stays on the pending list (signoff/pending)."])
-    add(["", "`make extract` (runs/extract.log) compares the extracted core with the schematic copy and its "
-         f"wire-load estimates. The wiring capacitance on the sensitive nets is {cap_line}.", ""])
+    add(["", "`make extract` (runs/extract.log) compares the extracted core with the schematic copy, which "
+         "carries the extraction's wiring as wire loads on the core's sensitive nets. The wiring capacitance on "
+         f"the sensitive nets of the three drawn blocks is {cap_line}.", ""])
     add(extract_lines)
     add(["", f"`make offset-split` (runs/offset_mult_core.log, runs/offset_filter.log) gives an output offset "
          f"sigma of {split['mult_core']:.2f} mV with mismatch in mult_core alone and {split['filter']:.2f} mV "

@@ -21,6 +21,7 @@ Onadem is a lock-in demodulator for AC-excited resistive gas-sensor bridges on S
 | yp, yn | in | 0.10 V to 0.30 V | reference sine, Vy up to +-200 mV |
 | outp, outn | out | common mode 0.25 V | demodulated DC, full scale 160 mV, drives 1 pF |
 | ibias | in | 1 uA into the pin | bias reference |
+| en | in | vss or vdd | high runs the channel; low powers it down, with outp and outn clamped to vss |
 | vdd, vss | supply | 1.62 V to 1.98 V | |
 
 ## Driving the inputs
@@ -35,42 +36,75 @@ All rows below define k through the bench bridge, Rs = 10 kOhm and Rr = 1 kOhm, 
 
 | Corner | k (1/V) | k_pin (1/V) | k with no source resistance (1/V) | load ratio k/k_rs0 |
 |---|---|---|---|---|
-| tt | 3.505 | 3.903 | 3.914 | 0.895 |
-| ss_cold | 3.237 | 3.570 | 3.575 | 0.905 |
-| ss_hot | 3.453 | 3.790 | 3.796 | 0.910 |
-| ff_cold | 3.735 | 4.238 | 4.267 | 0.875 |
+| tt | 3.791 | 4.215 | 4.226 | 0.897 |
+| ss_cold | 3.556 | 3.916 | 3.919 | 0.907 |
+| ss_hot | 3.745 | 4.104 | 4.112 | 0.911 |
+| ff_cold | 4.107 | 4.652 | 4.686 | 0.876 |
 
-The figures come from core_dc in the last `signoff run signoff/onadem.toml`, on the extracted core.
+The figures come from core_dc in the last `signoff run signoff/onadem.toml`, with sumnet, mult_core and bias extracted.
+
+k follows the bias current inversely, because the loads' overdrive is set by I_ref R_b. At tt (`make k-ibias`, runs/k_ibias.log, core_dc with the core extracted and sumnet, filter and bias from their schematics) k is 4.18, 3.78 and 3.46 1/V at 0.9, 1.0 and 1.1 uA, about I^-0.94, with linearity 1.60, 0.84 and 0.46 % FS. An ibias derived from a voltage across res_high_po moves inversely with the sheet resistance, so I_ref R_b, and with it k, no longer follows the resistor corner.
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -20 C, low R and C). Each cell gives the value and, in parentheses, its margin to the limit in the row's unit. Rows marked extracted core simulate the Magic extraction of mult_core with sumnet, filter and bias from their schematics. signoff's own table calls them met on the schematic, because three blocks are not drawn. Rows marked schematic read device internals and run on the schematic of every block (signoff/schematic.toml).
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -20 C, low R and C). Each cell gives the value and, in parentheses, its margin to the limit in the row's unit. Rows marked extracted simulate the Magic extractions of sumnet, mult_core and bias with the filter from its schematic. signoff's own table calls them met on the schematic, because the filter is not drawn. Rows marked schematic read device internals and run on the schematic of every block (signoff/schematic.toml), with the core's extracted wiring as wire loads.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion constant k at DC (4 1/V +-30%) | 1/V | 2.8 to 5.2 | 3.50 (+0.705) | 3.24 (+0.437) | 3.45 (+0.653) | 3.74 (+0.935) | extracted core | met |
-| DC linearity error over Vx and Vy in +-200 mV | % FS | at most 3 | 0.867 (+2.13) | 0.410 (+2.59) | 0.546 (+2.45) | 1.70 (+1.30) | extracted core | met |
-| Core -3 dB bandwidth from Vx, Vy at 200 mV, loaded by the filter | MHz | at least 5 |  |  | 5.66 (+0.664) |  | extracted core | met |
-| Core response peaking above its low-frequency gain (stability of its local loops) | dB | at most 1 | 0.0323 (+0.968) | 0.0203 (+0.980) | 0.0370 (+0.963) | 0.0173 (+0.983) | extracted core | met |
-| Demodulated DC output, in-phase 200 mV 100 kHz sines, at typical | mV | 56 to 104 | 70.2 (+14.2) |  |  |  | extracted core | met |
-| Demodulated DC output, in-phase 200 mV 100 kHz sines | mV | 56 to 104 | 70.2 (+14.2) | 64.8 (+8.83) | 69.0 (+13.0) | 74.8 (+18.8) | extracted core | met |
-| Settled 200 kHz residue at the output, in-phase 200 mV 100 kHz sines | dB below FS | at least 50 | 70.9 (+20.9) | 75.3 (+25.3) | 75.0 (+25.0) | 66.2 (+16.2) | extracted core | met |
-| Total power from VDD, bias reference included | uW | at most 60 | 56.1 (+3.93) |  |  |  | extracted core | met |
-| Output offset sigma, untrimmed, fixed-seed mismatch at typical | mV | at most 10 | 6.11 (+3.89), sigma of 30 samples |  |  |  | extracted core | met |
-| Phase margin of each filter common-mode feedback loop | deg | at least 45 | 79.5 (+34.5) | 81.2 (+36.2) | 79.8 (+34.8) | 79.5 (+34.5) | extracted core | met |
-| Settling of bias, core and filter nodes after a 10 us supply ramp | us | at most 300 | 90.9 (+209) | 92.3 (+208) | 84.8 (+215) | 97.1 (+203) | extracted core | met |
-| Model against transistors, demodulated DC output at five Vx amplitudes from 40 to 200 mV | % FS | at most 3 | 0.117 (+2.88) | 0.104 (+2.90) | 0.0190 (+2.98) | 0.108 (+2.89) | model against extracted core | met |
-| THD at the core output, Vx 400 mVpp at 100 kHz, Vy 200 mV DC (stretch) | % | at most 1 | 0.766 (+0.234) |  |  |  | extracted core | met |
-| Output with a quadrature reference, as a share of the in-phase output (stretch) | % | at most 2 | 0.0634 (+1.94) | 0.0540 (+1.95) | 0.0458 (+1.95) | 0.0590 (+1.94) | extracted core | met |
-| Least Vds - Vdsat of the core and filter current sources, squarers, mirror inputs and filter input and sense pairs, Vx and Vy at +-200 mV | mV | at least 50 | 98.4 (+48.4) | 124 (+73.9) | 106 (+56.5) | 87.8 (+37.8) | schematic | met |
-| Phase margin of the level-shifted mirror loop in each core half | deg | at least 60 | 67.4 (+7.42) | 69.2 (+9.18) | 72.2 (+12.2) | 62.4 (+2.41) | schematic | met |
-| Phase margin of the squarer bias servo loop | deg | at least 60 | 69.0 (+8.98) | 71.0 (+11.0) | 77.3 (+17.3) | 72.3 (+12.3) | schematic | met |
+| Conversion constant k at DC (4 1/V +-30%) | 1/V | 2.8 to 5.2 | 3.79 (+0.991) | 3.56 (+0.756) | 3.75 (+0.945) | 4.11 (+1.09) | extracted | met |
+| DC linearity error over Vx and Vy in +-200 mV | % FS | at most 3 | 0.843 (+2.16) | 0.291 (+2.71) | 0.669 (+2.33) | 2.05 (+0.949) | extracted | met |
+| Core -3 dB bandwidth from Vx, Vy at 200 mV, loaded by the filter | MHz | at least 5 |  |  | 6.65 (+1.65) |  | extracted | met |
+| Core response peaking above its low-frequency gain (stability of its local loops) | dB | at most 1 | 0.0412 (+0.959) | 0.0136 (+0.986) | 0.0318 (+0.968) | 0.0510 (+0.949) | extracted | met |
+| Demodulated DC output, in-phase 200 mV 100 kHz sines, at typical | mV | 56 to 104 | 75.6 (+19.6) |  |  |  | extracted | met |
+| Demodulated DC output, in-phase 200 mV 100 kHz sines | mV | 56 to 104 | 75.6 (+19.6) | 71.0 (+15.0) | 74.5 (+18.5) | 81.9 (+22.1) | extracted | met |
+| Settled 200 kHz residue at the output, in-phase 200 mV 100 kHz sines | dB below FS | at least 50 | 70.5 (+20.5) | 74.7 (+24.7) | 74.5 (+24.5) | 65.6 (+15.6) | extracted | met |
+| Total power from VDD, bias reference included | uW | at most 60 | 56.0 (+3.95) |  |  |  | extracted | met |
+| Output offset sigma, untrimmed, fixed-seed mismatch at typical | mV | at most 10 | 5.95 (+4.05), sigma of 30 samples |  |  |  | extracted | met |
+| Phase margin of each filter common-mode feedback loop | deg | at least 45 | 73.3 (+28.3) | 76.2 (+31.2) | 73.8 (+28.8) | 73.1 (+28.1) | extracted | met |
+| Settling of bias, core and filter nodes after a 10 us supply ramp | us | at most 300 | 151 (+149) | 158 (+142) | 140 (+160) | 159 (+141) | extracted | met |
+| Model against transistors, demodulated DC output at five Vx amplitudes from 40 to 200 mV | % FS | at most 3 | 0.0702 (+2.93) | 0.0545 (+2.95) | 0.165 (+2.84) | 0.154 (+2.85) | model against extracted core | met |
+| THD at the core output, Vx 400 mVpp at 100 kHz, Vy 200 mV DC (stretch) | % | at most 1 | 0.586 (+0.414) |  |  |  | extracted | met |
+| Output with a quadrature reference, as a share of the in-phase output (stretch) | % | at most 2 | 0.0802 (+1.92) | 0.0789 (+1.92) | 0.0682 (+1.93) | 0.0623 (+1.94) | extracted | met |
+| Channel vdd current with en low, ibias from a PMOS mirror on its own supply, mean of the last 0.5 ms of 5 ms | nA | at most 20 | 0.185 (+19.8) |  |  |  | extracted | met |
+| The power-down current at every locked corner, printed beside the typical row (stretch) | nA | at most 20 | 0.185 (+19.8) | 0.335 (+19.7) | 0.386 (+19.6) | 0.237 (+19.8) | extracted | met |
+| Settling after en rises from 1 ms of power-down, supply and ibias up all along, in the start-up windows | us | at most 300 | 121 (+179) | 128 (+172) | 110 (+190) | 129 (+171) | extracted | met |
+| Settling after en rises from 1 ms of power-down, ibias arriving 30 us after en, in the start-up windows | us | at most 300 | 151 (+149) | 159 (+141) | 141 (+159) | 160 (+140) | extracted | met |
+| Least Vds - Vdsat of the core and filter current sources, squarers, mirror inputs and filter input and sense pairs, Vx and Vy at +-200 mV | mV | at least 50 | 96.5 (+46.5) | 122 (+71.8) | 63.7 (+13.7) | 85.9 (+35.9) | schematic | met |
+| Phase margin of the level-shifted mirror loop in each core half | deg | at least 60 | 67.5 (+7.54) | 69.3 (+9.25) | 72.3 (+12.3) | 62.6 (+2.56) | schematic | met |
+| Phase margin of the squarer bias servo loop | deg | at least 60 | 69.2 (+9.15) | 71.1 (+11.1) | 77.4 (+17.4) | 72.5 (+12.5) | schematic | met |
+| Differential output noise over 1 Hz to 5 kHz, Vy at 200 mV DC (estimate from .noise) | uV rms | at most 170 | 140 (+30.0) | 142 (+28.1) | 160 (+9.55) | 123 (+47.2) | schematic | met |
+| Differential output noise density at 10 Hz, Vy at 200 mV DC (estimate from .noise) | uV/rtHz | at most 6 | 9.31 (-3.31) |  |  |  | schematic | missed |
 
-The drawn core alone (signoff/mult_core.toml, verdict PASS) holds k on its extraction:
+The drawn mult_core alone (signoff/mult_core.toml, verdict PASS) holds k on its extraction:
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| Conversion constant k at DC on the extracted core, the specification's 4 1/V +-30 % | 1/V | 2.8 to 5.2 | 3.50 (+0.705) |  | 3.45 (+0.653) | 3.74 (+0.935) | extracted core | met |
+| Conversion constant k at DC on the extracted core, the specification's 4 1/V +-30 % | 1/V | 2.8 to 5.2 | 3.78 (+0.984) |  | 3.74 (+0.940) | 4.10 (+1.10) | extracted | met |
+
+The drawn sumnet alone (signoff/sumnet.toml, verdict PASS) holds the feedthrough of Vx alone and Vy alone, with mismatch on its extraction:
+
+| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Feedthrough of Vx alone and of Vy alone into the core's s^2 - d^2, as % of the s and d weights, extracted summing network | % | at most 0.5 | 0.218 (+0.282), worst of 30 samples |  |  |  | extracted | met |
+
+The drawn bias alone (signoff/bias.toml, verdict PASS) holds the copy ratios on its extraction:
+
+| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| Largest error of ibc/ibias from 1 and of ibf/ibias from 0.47, extracted bias | % | at most 3 | 0.0756 (+2.92) |  | 1.69 (+1.31) | 1.66 (+1.34) | extracted | met |
+
+## Power-down
+
+With en low the reference switch opens, the reference and the core's PMOS units are parked, the filter's bias line is parked at vdd and both outputs are clamped to vss. The powerdown bench (benches/powerdown.sp) feeds ibias from a PMOS mirror on its own supply, so the pin sits at that supply with en low, and takes the channel's vdd current as the mean of the last 0.5 ms of 5 ms with en low. The row holds it at tt, and the other corners are printed. The figures come from the last `signoff run signoff/onadem.toml`, with sumnet, mult_core and bias extracted.
+
+| Corner | vdd current (nA) | ibias pin current (nA) | ibias pin voltage (V) | outp (mV) | outn (mV) |
+|---|---|---|---|---|---|
+| tt | 0.185 | 0.0015 | 1.80 | -4.2e-06 | -4.2e-06 |
+| ss_cold | 0.335 | 0.0027 | 1.62 | -4.5e-06 | -4.5e-06 |
+| ss_hot | 0.386 | 0.0053 | 1.62 | 0.00025 | 0.00025 |
+| ff_cold | 0.237 | 0.0019 | 1.98 | -1.3e-06 | -1.3e-06 |
+
+mult_core pulls its squarer gates to vss with en low, which turns off the squarers, the servo replica, the mirrors and the loads, so what is left is leakage. The wake-up rows above count settling in the start-up windows from en rising, with ibias present all along (wake_held) and with ibias arriving 30 us after en (wake_late).
 
 ## Power
 
@@ -81,9 +115,9 @@ The supply current of each block was taken at tt, 1.8 V, 27 C with in-phase 200 
 | mult_core, with its 1 uA bias copy | 50.6 |
 | filter, with its 0.5 uA bias copy | 3.7 |
 | bias reference (ibias, 1 uA) | 1.8 |
-| total | 56.1 |
+| total | 56.0 |
 
-The total of 56.1 uW is the power row's figure within rounding.
+The total of 56.0 uW is the power row's figure within rounding.
 
 ## Noise
 
@@ -91,21 +125,22 @@ ngspice has no periodic noise analysis, so the noise is an estimate from .noise 
 
 - The kit writes the res_xhigh_po body as a voltage-dependent resistor, which ngspice turns into a silent source. The bench restores the thermal noise of every res_xhigh_po body in the filter with a generator of the body's value, and prints that contribution.
 - The bench prints the contribution of one sumnet res_high_po resistor, and its post script prints no noise figure when that is zero.
-- The filter's current sinks and their CMFB trims give the largest share of the output noise, mostly flicker noise. It sits at baseband in the real lock-in as well, so the Vx-referred figure overstates only the noise that the multiplier would mix down from 100 kHz.
-- The columns after the density give single contributions, each integrated over the same band.
+- The filter's sinks and trims and the core give most of the output noise, much of it flicker noise below about 1 kHz. It sits at baseband in the real lock-in as well, so the Vx-referred figure overstates only the noise that the multiplier would mix down from 100 kHz.
+- The last seven columns split the output noise by device group, each integrated over the same band. The groups add in power, with the bias and the bench's own sources left out.
+- The bench restores resistor noise on terminals inside the filter, so it runs on the schematic of every block (signoff/schematic.toml), where the rows output_noise and noise_10hz hold it.
 
-| Corner | Gain from Vx | Output noise (uV rms) | Vx-referred density (uV/rtHz) | Filter sinks (uV rms) | res_xhigh_po bodies (uV rms) | One sumnet resistor (uV rms) |
-|---|---|---|---|---|---|---|
-| tt | 0.692 | 146 | 3.22 | 110 | 32 | 3.4 |
-| ss_cold | 0.642 | 155 | 4.01 | 128 | 32 | 2.6 |
-| ss_hot | 0.684 | 166 | 4.03 | 125 | 39 | 4.0 |
-| ff_cold | 0.732 | 128 | 2.56 | 95 | 25 | 2.9 |
+| Corner | Output noise (uV rms) | At 10 Hz (uV/rtHz) | Flicker corner (Hz) | Vx-referred density (uV/rtHz) | sumnet | core | filter tails | input pairs | sinks and trims | CMFB | res_xhigh_po |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 140 | 9.31 | 1085 | 2.86 | 8.2 | 85.3 | 41.6 | 12.8 | 96.8 | 0.1 | 31.5 |
+| ss_cold | 142 | 8.35 | 805 | 3.39 | 6.3 | 66.6 | 48.5 | 12.5 | 110.1 | 0.1 | 32.0 |
+| ss_hot | 160 | 10.35 | 932 | 3.61 | 9.7 | 95.6 | 49.1 | 14.6 | 111.3 | 0.1 | 38.6 |
+| ff_cold | 123 | 8.78 | 1396 | 2.24 | 7.1 | 80.7 | 34.4 | 11.7 | 81.2 | 0.0 | 24.6 |
 
-From runs/noise.log (`signoff sim signoff/onadem.toml noise`, extracted core).
+From runs/noise.log (`signoff run signoff/schematic.toml`, every block from its schematic, the core with its extracted wiring as wire loads).
 
 ## Curves
 
-Every curve is from the curve run of `make datasheet`, which simulates its benches at tt, 1.8 V, 27 C on the extracted core (`signoff sim build/datasheet/datasheet.toml core_dc core_ac demod noise datasheet_filter datasheet_power --corner tt`, where the configuration is signoff/onadem.toml with the two datasheet benches added).
+Every curve is from the curve run of `make datasheet`, which simulates its benches at tt, 1.8 V, 27 C on the extracted core (`signoff sim build/datasheet/datasheet.toml core_dc core_ac demod datasheet_filter datasheet_power --corner tt`, where the configuration is signoff/onadem.toml with the two datasheet benches added).
 
 ### DC transfer
 
@@ -121,7 +156,7 @@ Core gain from Vx with Vy at 200 mV DC, loaded by the filter (benches/core_ac.sp
 
 ### Filter response
 
-The filter's output over the core output that drives it (benches/datasheet_filter.sp). Its low-frequency gain is -0.02 dB and its -3 dB frequency 4.98 kHz.
+The filter's output over the core output that drives it (benches/datasheet_filter.sp). Its low-frequency gain is -0.03 dB and its -3 dB frequency 4.86 kHz.
 
 ![Filter response](datasheet_filter_response.png)
 
@@ -133,7 +168,7 @@ Channel output from the operating point with in-phase 200 mV 100 kHz sines on Vx
 
 ### Noise spectrum
 
-Differential output noise density and its Vx-referred value, Vy at 200 mV DC (benches/noise.sp). This is an estimate from .noise.
+Differential output noise density and its Vx-referred value, Vy at 200 mV DC (benches/noise.sp), with the 10 Hz density and the flicker corner marked. This is an estimate from .noise, run at tt on the schematic configuration (`signoff sim signoff/schematic.toml noise --corner tt`).
 
 ![Noise spectrum](datasheet_noise.png)
 
@@ -149,32 +184,42 @@ The THD against amplitude, on the model with transistor check points (runs/thd.c
 
 ## Records outside CI
 
-`make crossings` (runs/crossings.log) runs the resistor and supply crossings with the extracted core. Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's temperature coefficient, which ngspice drops. Headroom and the loop margins run on the schematic.
+`make crossings` (runs/crossings.log) runs the resistor and supply crossings with the extracted core, as it was drawn before the squarer gates' power-down pull-downs went in. With en high the pull-downs moved k, bandwidth, start-up and the loop margins by less than 0.5 % at the corners run again (runs/powerdown.log). Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's temperature coefficient, which ngspice drops. Headroom and the loop margins run on the schematic.
 
 | Crossing | k (1/V) | linearity (% FS) | bandwidth (MHz) | output (mV) | residue (dB) | CMFB PM (deg) | mirror PM (deg) | servo PM (deg) | headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_res_low | 4.02 | 2.22 | 7.78 |  |  | 78.6 | 63.8 | 68.7 | 76.6 |
-| tt_res_high | 3.14 | 0.287 | 8.26 |  |  | 80.4 | 68.5 | 69.5 | 120 |
-| ss_res_low | 4.31 | 2.56 | 5.69 |  |  | 78.0 | 64.3 | 77.2 | 58.4 |
-| ff_res_high | 2.87 | 0.0564 | 11.6 |  |  | 81.1 | 62.8 | 72.8 | 132 |
-| ff_hot_low_supply | 3.44 | 0.625 | 6.57 |  |  | 78.8 | 68.5 | 71.6 | 86.9 |
-| ss_cold_tc |  |  |  | 64.8 | 76.2 | 81.3 |  |  | 133 |
-| ss_hot_tc |  |  |  | 68.9 | 73.8 | 79.8 |  |  | 93.1 |
-| ff_cold_tc |  |  |  | 74.8 | 67.1 | 79.5 |  |  | 96.3 |
-| ss_res_low_tc |  |  |  | 85.9 | 64.3 | 77.9 |  |  | 54.7 |
+| tt_res_low | 4.25 | 1.99 | 8.97 |  |  | 71.6 | 63.8 | 68.7 | 71.2 |
+| tt_res_high | 3.43 | 0.288 | 9.39 |  |  | 74.7 | 68.5 | 69.5 | 118 |
+| ss_res_low | 4.39 | 1.78 | 6.83 |  |  | 70.4 | 64.3 | 77.2 | 56.7 |
+| ff_res_high | 3.18 | 0.136 | 12.5 |  |  | 76.0 | 62.9 | 72.8 | 129 |
+| ff_hot_low_supply | 3.72 | 0.791 | 7.63 |  |  | 72.0 | 68.5 | 71.6 | 85.2 |
+| ss_cold_tc |  |  |  | 70.9 | 75.5 | 76.2 |  |  | 133 |
+| ss_hot_tc |  |  |  | 74.4 | 73.3 | 73.6 |  |  | 63.7 |
+| ff_cold_tc |  |  |  | 81.7 | 66.6 | 73.2 |  |  | 90.4 |
+| ss_res_low_tc |  |  |  | 87.1 | 64.4 | 70.2 |  |  | 53.0 |
 
-`make extract` (runs/extract.log) compares the extracted core with the schematic copy and its wire-load estimates. The wiring capacitance on the sensitive nets is gpa 74 fF, gna 76 fF, gpb 77 fF, gnb 72 fF, xa 31 fF, xb 32 fF, ga 48 fF, gb 46 fF, s 47 fF, op 13 fF, on 14 fF.
+`make extract` (runs/extract.log) compares the extracted core with the schematic copy, which carries the extraction's wiring as wire loads on the core's sensitive nets. The wiring capacitance on the sensitive nets of the three drawn blocks is gpa 77 fF, gna 80 fF, gpb 81 fF, gnb 73 fF, xa 31 fF, xb 32 fF, ga 48 fF, gb 45 fF, s 51 fF, op 13 fF, on 13 fF, xp 15 fF, xn 15 fF, yp 15 fF, yn 15 fF, sp 15 fF, sn 15 fF, dp 15 fF, dn 15 fF, ibias 7 fF, ibc 12 fF, ibf 8 fF, ref 79 fF.
 
 | Corner | k extracted | k schematic | bandwidth extracted (MHz) | bandwidth schematic (MHz) |
 |---|---|---|---|---|
-| tt | 3.50 | 3.53 | 8.00 | 8.39 |
-| ss_hot | 3.45 | 3.48 | 5.66 | 5.95 |
-| ss_res_low | 4.31 | 4.35 | 5.69 | 6.05 |
+| tt | 3.79 | 3.81 | 8.99 | 9.53 |
+| ss_hot | 3.75 | 3.76 | 6.65 | 7.01 |
+| ss_res_low | 4.40 | 4.42 | 6.80 | 7.22 |
 
 `make offset-split` (runs/offset_mult_core.log, runs/offset_filter.log) gives an output offset sigma of 5.86 mV with mismatch in mult_core alone and 3.65 mV with mismatch in the filter alone, on the schematic at tt with 30 samples.
 
 ## Layout
 
-mult_core is drawn by layout/mult_core.py and covers 27,178 um^2. signoff/mult_core.toml judges its DRC, LVS and extraction. The other three blocks are not drawn.
+sumnet, mult_core and bias are drawn by klayout.db scripts in layout/, which share the device pieces of layout/devices.py. Each block's configuration judges its DRC in the kit's KLayout deck and in Magic's rules, LVS against its schematic and one row on its extraction. The filter is not drawn yet.
+
+| Block | Area (um^2) | Verdict |
+|---|---|---|
+| sumnet | 4,826 | PASS |
+| mult_core | 27,331 | PASS |
+| bias | 1,737 | PASS |
+
+![sumnet layout](sumnet_layout.png)
 
 ![mult_core layout](mult_core_layout.png)
+
+![bias layout](bias_layout.png)
