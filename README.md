@@ -22,28 +22,35 @@ With en low the channel powers down. bias opens its reference switch, pulls the 
 
 ## Results
 
-mult_core is drawn (see Layout below), and every bench of signoff/onadem.toml simulates its Magic extraction (wiring capacitance, no wire resistance) with sumnet, filter and bias from their schematics. The figures come from `signoff run signoff/onadem.toml` at the four locked corners unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -20 C, low R and C). signoff's own table calls these rows met on the schematic, since three of the four blocks are not drawn, and its netlists hold the extracted core. The project rows headroom, mirror_pm and servo_pm read device internals and route resistors, so they run in signoff/schematic.toml on the schematic copy of every block, which carries the extracted wiring of the core as wire loads (tools/loop_route.py). core_peaking on the extraction stands for the mirror and servo loops' stability there.
+sumnet, mult_core and bias are drawn (see Layout below), and every bench of signoff/onadem.toml simulates their Magic extractions (wiring capacitance, no wire resistance) with the filter from its schematic. The figures come from `signoff run signoff/onadem.toml` at the four locked corners unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -20 C, low R and C). signoff's own table calls these rows met on the schematic, since the filter is not drawn, and its netlists hold the three extractions. The project rows headroom, mirror_pm, servo_pm, output_noise and noise_10hz read device internals, route resistors or resistor terminals inside the filter, so they run in signoff/schematic.toml on the schematic copy of every block, which carries the extracted wiring of the core as wire loads (tools/loop_route.py). core_peaking on the extraction stands for the mirror and servo loops' stability there. The power-down and wake-up rows are the project's own, beyond the specification.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| k (1/V), extracted core | 2.8 to 5.2 | 3.50 | 3.24 | 3.45 | 3.74 | met |
-| linearity (% FS), extracted core | at most 3 | 0.87 | 0.41 | 0.55 | 1.70 | met |
-| bandwidth (MHz), extracted core | at least 5, ss_hot |  |  | 5.66 |  | met |
-| core peaking (dB), extracted core | at most 1 | 0.03 | 0.02 | 0.04 | 0.02 | met |
-| demodulated output (mV) | 56 to 104 | 70.2 | 64.8 | 69.0 | 74.8 | met |
-| residue (dB below FS) | at least 50 | 70.9 | 75.3 | 75.0 | 66.2 | met |
-| power (uW) | at most 60, tt | 56.1 |  |  |  | met |
-| offset sigma (mV) | at most 10, tt, 30 samples | 6.11 |  |  |  | met |
-| CMFB phase margin (deg) | at least 45 | 79.5 | 81.2 | 79.8 | 79.5 | met |
-| start-up (us) | at most 300 | 90.9 | 92.3 | 84.8 | 97.1 | met |
-| model against transistors (% FS) | at most 3 | 0.117 | 0.104 | 0.019 | 0.108 | met |
-| THD (%), stretch | at most 1, tt | 0.77 |  |  |  | met |
-| quadrature (%), stretch | at most 2 | 0.063 | 0.054 | 0.046 | 0.059 | met |
-| headroom (mV), project, schematic | at least 50 | 98.4 | 123.9 | 106.5 | 87.8 | met |
-| mirror loop phase margin (deg), project, schematic | at least 60 | 67.4 | 69.2 | 72.2 | 62.4 | met |
-| servo loop phase margin (deg), project, schematic | at least 60 | 69.0 | 71.0 | 77.3 | 72.3 | met |
+| k (1/V), extracted | 2.8 to 5.2 | 3.79 | 3.56 | 3.75 | 4.11 | met |
+| linearity (% FS), extracted | at most 3 | 0.84 | 0.29 | 0.67 | 2.05 | met |
+| bandwidth (MHz), extracted | at least 5, ss_hot |  |  | 6.65 |  | met |
+| core peaking (dB), extracted | at most 1 | 0.04 | 0.01 | 0.03 | 0.05 | met |
+| demodulated output (mV), extracted | 56 to 104 | 75.6 | 71.0 | 74.5 | 81.9 | met |
+| residue (dB below FS), extracted | at least 50 | 70.5 | 74.7 | 74.5 | 65.6 | met |
+| power (uW), extracted | at most 60, tt | 56.0 |  |  |  | met |
+| offset sigma (mV), extracted | at most 10, tt, 30 samples | 5.95 |  |  |  | met |
+| CMFB phase margin (deg), extracted | at least 45 | 73.3 | 76.2 | 73.8 | 73.1 | met |
+| start-up (us), extracted | at most 300 | 151 | 158 | 140 | 159 | met |
+| model against transistors (% FS) | at most 3 | 0.070 | 0.054 | 0.165 | 0.154 | met |
+| THD (%), stretch, extracted | at most 1, tt | 0.59 |  |  |  | met |
+| quadrature (%), stretch, extracted | at most 2 | 0.080 | 0.079 | 0.068 | 0.062 | met |
+| power-down current (nA), project, extracted | at most 20, tt (other corners printed) | 0.19 | 0.34 | 0.39 | 0.24 | met |
+| wake-up, ibias held (us), project, extracted | at most 300 | 121 | 128 | 110 | 129 | met |
+| wake-up, ibias after en (us), project, extracted | at most 300 | 151 | 159 | 141 | 160 | met |
+| headroom (mV), project, schematic | at least 50 | 96.5 | 122 | 63.7 | 85.9 | met |
+| mirror loop phase margin (deg), project, schematic | at least 60 | 67.5 | 69.3 | 72.3 | 62.6 | met |
+| servo loop phase margin (deg), project, schematic | at least 60 | 69.2 | 71.1 | 77.4 | 72.5 | met |
+| output noise, 1 Hz to 5 kHz (uV rms), project, schematic | at most 170 | 140 | 142 | 160 | 123 | met |
+| noise density at 10 Hz (uV/rtHz), project goal, schematic | at most 6, tt | 9.31 |  |  |  | open |
 
-The datasheet, doc/datasheet.md (`make datasheet`), gives every row with its margin, the power by block, the source-loading law, a noise estimate and the main curves. signoff/pending, which CI prints, lists what is missing or unmet, and it is empty. `make crossings` (runs/crossings.log) meets every row at tt with low and with high resistors, at ss, 1.62 V, 85 C with low resistors, at ff, 1.98 V, -20 C with high resistors and at ff, 1.62 V, 85 C, with the core extracted: linearity at most 2.56 % FS, k 2.87 to 4.31, bandwidth at least 5.69 MHz, mirror loop margin at least 62.8 degrees and headroom at least 58.4 mV. With the filter's resistor temperature coefficient applied as well, the locked corners and ss, 1.62 V, 85 C with low resistors keep at least 54.7 mV of headroom.
+signoff/onadem.toml ends SIGNOFF PASS with every row met and 4 of 4 planted faults caught, and signoff/schematic.toml ends SIGNOFF OPEN on noise_10hz alone. The core gives 8.2 uV/rtHz of the 9.31 at 10 Hz by itself (its squarers and mirror inputs), so no filter sizing reaches the goal. The sizing attempts are in doc/failures.md, and the row stands in signoff/pending, which CI prints. The offset sigma is an estimate from 30 fixed-seed samples: it read 8.16 mV before the core's four pull-downs were added and 5.95 mV after, because the added devices change the draw, so about 2 mV of its 4 mV margin is sampling spread.
+
+The datasheet, doc/datasheet.md (`make datasheet`), gives every row with its margin, the power-down state, the power by block, the source-loading law, k against the bias current, the noise split and the main curves. `make crossings` (runs/crossings.log, run with the core extracted before its pull-downs went in) meets every row at tt with low and with high resistors, at ss, 1.62 V, 85 C with low resistors, at ff, 1.98 V, -20 C with high resistors and at ff, 1.62 V, 85 C: linearity at most 1.99 % FS, k 3.18 to 4.39, bandwidth at least 6.83 MHz, mirror loop margin at least 62.9 degrees and headroom at least 56.7 mV. With the filter's resistor temperature coefficient applied as well, the locked corners and ss, 1.62 V, 85 C with low resistors keep at least 53.0 mV of headroom. `make k-ibias` (runs/k_ibias.log) gives k of 4.18, 3.78 and 3.46 at tt with ibias at 0.9, 1.0 and 1.1 uA, so k goes about as 1/ibias, and an ibias referenced to res_high_po would cancel the resistor corner in I_ref R_b.
 
 ## Layout
 
@@ -96,12 +103,12 @@ The model_check bench then runs the model and the transistor channel (the demod 
 
 | Corner | k_pin (1/V) | Vx^3 Vy (1/V^3) | Vx Vy^3 (1/V^3) | Vx^3 Vy^3 (1/V^5) | R (kOhm) | core bandwidth (MHz) | filter gain | f0 (kHz) | Q | output CM (mV) | err_pct_fs (% FS) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.850 | 0.221 | 0.253 | 56.2 | 97.8 | 8.00 | 0.998 | 4.99 | 0.720 | 241.7 | 0.117 |
-| ss_cold | 3.559 | -0.340 | -0.321 | 39.7 | 107.8 | 9.37 | 0.998 | 4.01 | 0.716 | 274.0 | 0.104 |
-| ss_hot | 3.761 | 0.041 | 0.058 | 37.1 | 113.8 | 5.66 | 0.997 | 3.96 | 0.724 | 269.8 | 0.019 |
-| ff_cold | 4.129 | 0.573 | 0.665 | 110.7 | 82.5 | 10.79 | 0.997 | 6.36 | 0.706 | 211.9 | 0.108 |
+| tt | 4.172 | -0.028 | 0.002 | 62.1 | 99.3 | 8.99 | 0.997 | 4.96 | 0.695 | 241.7 | 0.070 |
+| ss_cold | 3.925 | -0.782 | -0.764 | 44.9 | 109.5 | 10.06 | 0.998 | 3.99 | 0.685 | 260.2 | 0.054 |
+| ss_hot | 4.070 | -0.003 | 0.032 | 46.1 | 115.5 | 6.65 | 0.997 | 3.95 | 0.693 | 267.8 | 0.165 |
+| ff_cold | 4.525 | 0.545 | 0.654 | 137.2 | 83.9 | 11.53 | 0.997 | 6.31 | 0.685 | 214.3 | 0.154 |
 
-The polynomial fits the DC grid within 0.08 % FS at every corner. The feedthrough terms and the output offset are near zero here, because the runs have no mismatch. The model reads at most 0.19 mV below the transistors, with the largest difference at 200 mV.
+The polynomial fits the DC grid within 0.11 % FS at every corner. The feedthrough terms and the output offset are near zero here, because the runs have no mismatch. The model reads at most 0.26 mV above and 0.03 mV below the transistors, with the largest difference at 200 mV.
 
 The long records run on the model. `make sweep-linearity` steps Vx and Vy over +-200 mV in 10 mV steps at each locked corner and checks the model at the 81 points of the transistors' core_dc grid (runs/sweep_linearity.csv, doc/sweep_linearity.png). The model's largest linearity error is 1.13, 0.51, 0.71 and 2.19 % FS at tt, ss_cold, ss_hot and ff_cold, and it stays within 0.10 % FS of the extracted core at every check point. `make thd` runs Vx from 50 to 400 mVpp at 100 kHz with Vy at 200 mV DC at tt (runs/thd.csv, doc/thd.png). At 400 mVpp the model reads 0.51 % THD against 0.77 % on the transistors (core_thd). The model carries the core's DC curve only, and about a quarter of a percent of third harmonic appears in the transistors at 100 kHz alone, so the model's THD record reads low by that amount.
 
@@ -124,15 +131,15 @@ k is defined through the bench bridge, with 10 kOhm of source per x wire and 1 k
 make sim                                 # whole channel at tt, 1.8 V, 27 C
 make sim CORNER=ss VDD=1.62 TEMP=-20     # any process, supply and temperature
 make test                                # own tests, the drawn core, then signoff run on every configuration in signoff/
-make layout                              # build/gds/mult_core.gds
-make extract                             # extracted core against the schematic, runs/extract.log
+make layout                              # build/gds/ for sumnet, mult_core and bias
+make extract                             # extracted core against the schematic, wiring of every drawn block, runs/extract.log
 make model-check CORNER=ff               # model against transistors at one point
 make sweep-linearity                     # linearity record on the model, runs/sweep_linearity.csv
 make thd                                 # THD record on the model, runs/thd.csv
 make datasheet                           # doc/datasheet.md from the last signoff run and runs/
 ```
 
-`make sim` prints the demodulated output, its 200 kHz residue and the supply power. Every make target simulates what CI judges, so mult_core comes from its extraction wherever signoff/onadem.toml is used. The longer runs outside CI write runs/: `make crossings` (the resistor and supply crossings, and the filter with its resistor temperature coefficient), `make offset-split`, `make linearity-resistor-loads` and `make extract`. `make layout-plot` draws doc/mult_core_layout.png from the GDS.
+`make sim` prints the demodulated output, its 200 kHz residue and the supply power. Every make target simulates what CI judges, so sumnet, mult_core and bias come from their extractions wherever signoff/onadem.toml is used. The longer runs outside CI write runs/: `make crossings` (the resistor and supply crossings, and the filter with its resistor temperature coefficient), `make offset-split`, `make linearity-resistor-loads`, `make k-ibias` and `make extract`. `make layout-plot` draws one picture a drawn block into doc/ from the GDS.
 
 The project needs `signoff`, the sign-off command, with ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), Python 3 with NumPy and pytest, and the SKY130 PDK under PDK_ROOT. .ci/run installs what is missing and calls `make test`. Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -143,7 +150,7 @@ The project needs `signoff`, the sign-off command, with ngspice, Icarus Verilog,
 | circuits/ | one subcircuit file a block, and channel.spice above them |
 | benches/ | ngspice decks, the bench bridge and the start-up windows |
 | model/ | the SystemVerilog model and its Icarus testbench |
-| layout/ | the klayout.db script that draws mult_core, and the GDS renderer |
+| layout/ | the klayout.db scripts that draw sumnet, mult_core and bias, their shared device pieces, and the GDS renderer |
 | tools/ | figure extraction, configuration and deck generators, the schematic copy with route resistors and wire loads |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, their input cases and the planted faults |

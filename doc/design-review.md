@@ -1,8 +1,8 @@
 # Design review
 
-The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification and the device look-ups (R1 to R9). A second reading of the same plan added C1 to C3. After the first channel landed, the plan to close the corners, draw the core and build the model was reviewed against the landed files (D1 to D5). Each case below held for the plan as it stood, and the plan now carries its fix.
+The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification and the device look-ups (R1 to R9). A second reading of the same plan added C1 to C3. After the first channel landed, the plan to close the corners, draw the core and build the model was reviewed against the landed files (D1 to D5). A third reading, of the plan for the power-down mode, the noise, k and the drawing of the other blocks, added E1 to E5. Each case below held for the plan as it stood, and the plan now carries its fix.
 
-mult_core is drawn, and unless a row says otherwise each figure comes from `signoff run signoff/onadem.toml` at the four locked corners (tt, ss_cold, ss_hot, ff_cold), which simulates the extracted core with the other blocks from their schematics. The rows headroom, mirror_pm and servo_pm come from `signoff/schematic.toml` at the same corners, on the schematic copy with the extracted wiring as wire loads.
+sumnet, mult_core and bias are drawn, and unless a row says otherwise each figure comes from `signoff run signoff/onadem.toml` at the four locked corners (tt, ss_cold, ss_hot, ff_cold), which simulates their extractions with the filter from its schematic. The rows headroom, mirror_pm, servo_pm, output_noise and noise_10hz come from `signoff/schematic.toml` at the same corners, on the schematic copy with the core's extracted wiring as wire loads. Rows D1 to D5 give the figures of their own time.
 
 | Case | Failing case | Severity | Fix | Covering run | Result now |
 |---|---|---|---|---|---|
@@ -23,5 +23,10 @@ mult_core is drawn, and unless a row says otherwise each figure comes from `sign
 | D3 | make sim, make crossings and the records would keep simulating the bare schematic after the core is drawn, about 10 % optimistic in bandwidth. | minor | tools/sim_config.py takes the blocks and their layout keys from signoff/onadem.toml (or signoff/schematic.toml for benches that read device internals) and prints which blocks come from an extraction. | make sim prints that mult_core comes from its extraction | make sim, make crossings and make extract print that mult_core comes from the extraction of build/gds/mult_core.gds. make linearity-resistor-loads and make offset-split edit the schematic and say so |
 | D4 | A model that is k Vx Vy with poles shows zero linearity error and zero THD, so the long records on the model would say nothing. | minor | The model carries the core's compression and expansion terms, fitted at each corner from the core_dc grid. | make sweep-linearity and make thd, each with transistor check points | The model carries Vx^3 Vy, Vx Vy^3 and Vx^3 Vy^3 terms fitted within 0.08 % FS. make sweep- linearity gives 0.51 to 2.19 % FS on the model, within 0.10 % FS of the extracted core at 81 check points. make thd gives 0.51 % at 400 mVpp against 0.77 % on the transistors, so the model misses a dynamic part (doc/failures.md) |
 | D5 | At the .noise operating point the reference is zero, so the noise referred to Vx is infinite or meaningless. | minor | A .noise run with Vy held at 200 mV DC, labelled an estimate of what the lock-in mixes down. | the datasheet's noise figure, with a check that the poly resistors make noise | benches/noise.sp: 128 to 166 uV rms at the output over 1 Hz to 5 kHz, 2.6 to 4.0 uV/rtHz referred to Vx, an estimate (runs/noise.log, extracted core). res_xhigh_po bodies are silent in ngspice's .noise, so the bench puts their noise back and checks it |
+| E1 | The noise lever cut the filter tail current, but each tail carries 0.158 uA and its I R is already what the input swing needs, so no current is there to cut, and 86 to 110 uV of the output noise sits outside the sinks. | serious | No current cut and no 70 uV row. benches/noise.sp prints each device group's share, a project row holds the in-band noise at most 170 uV rms, and the flicker band is lowered by tail and sink area within a start-up of at most 200 us. | the noise bench in signoff/schematic.toml at the four corners, before and after the sizing (runs/noise.log, doc/failures.md) | The split names the filter's sinks and trims (81 to 111 uV rms) and the core (67 to 96 uV rms) first, then the tails, res_xhigh_po and the input pairs, with CMFB below 0.1 uV. The output noise reads 123 to 160 uV rms, from 128 to 166 before. At 10 Hz it reads 9.31 uV/rtHz at tt, from 9.81, against the 6 uV/rtHz goal: not met, since the core alone gives 8.2, and open in signoff/pending. Start-up reads 140 to 159 us |
+| E2 | Raising k through V_r = I_ref R_b breaks linearity at the low-resistor corners, and the crossings cap k at tt near 4.0. | serious | k rises through the loads' K_T alone, with the replica at the loads' length so that the loads' expansion is gone, and V_r untouched. The filter's input pairs went from 200 to 120 um to give back the bandwidth. The core was redrawn once. | core_dc at the locked corners and make crossings on the extraction, headroom at the temperature-scaled low-resistor corner (runs/crossings.log, doc/failures.md) | k reads 3.79 at tt and 3.56 to 4.11 at the locked corners, 3.18 to 4.39 at the crossings. Linearity is at most 2.05 % FS at the locked corners and 1.99 % FS at the crossings, bandwidth 6.65 MHz at ss_hot, headroom 53.0 mV at the temperature-scaled low-resistor corner. signoff/mult_core.toml ends SIGNOFF PASS. Seven attempts are recorded |
+| E3 | A drawn filter reaches the benches as one flat cell, so cmfb_loop, which servos nodes inside the biquad, and both sense-swap faults stop working. | serious | The filter is drawn with each CMFB loop break brought out, cmfb_loop reads only ports and labelled nets, the sense-swap patch edits the layout script too, and the noise bench runs on the schematic configuration. | cmfb_pm at the four corners on the extraction, and both fault entries caught with a figure | Open: the filter is not drawn yet. The noise bench now runs in signoff/schematic.toml alone. cmfb_pm reads 73.1 to 76.2 degrees with the filter from its schematic, and both sense-swap entries are caught |
+| E4 | Power-down devices added after drawing would break LVS of every drawn block and fail every locked row until each block is redrawn. | serious | en and its switches went into the schematics first, sumnet and bias were drawn once after that, and the core was redrawn once with its squarer-gate pull-downs and the k lever together. | the power-down and wake-up benches at the four corners on the schematic, then on the three extractions (runs/powerdown.log) | bias and sumnet were each drawn once, and the core redrawn once, all three at SIGNOFF PASS. On the extractions the power-down current reads 0.19 to 0.39 nA and the wake-up 110 to 160 us |
+| E5 | A 20 nA power-down row cannot be measured with the benches' ideal 1 uA ibias, which either keeps sinking 1 uA or forces the copy gates over gmin. | serious | The powerdown bench feeds ibias from a PMOS mirror on its own supply and takes the vdd current from a transient, printing the pin's current and voltage. Wake-up runs with ibias held and with ibias 30 us after en. A planted fault that turns the filter's bias copy on with en low must fail the row. | powerdown, wake_held and wake_late at the four corners, and the fault entry | The vdd current reads 0.19 nA at tt (0.19 to 0.39 nA at the four corners) with the pin at its own supply and carrying 0.002 to 0.005 nA. wake_held reads 110 to 129 us and wake_late 141 to 160 us. The planted fault draws about 16 uA and is caught |
 
 The second reading also noted three lesser points. The layout fault needs a build step, or the copy keeps the old GDS. The filter's temperature-scaled runs need the headroom bench too, because vcmf is a current times res_xhigh_po. It is run in make crossings, where ngspice's missing temperature coefficient of res_xhigh_po is put back by scaling the filter's resistor lengths by 1 + tc (T - 27) with tc = -1.47e-3 /K. The drawn core's own configuration must drive it through the bench bridge and the sumnet and load it with the filter.
