@@ -110,7 +110,7 @@ The model_check bench then runs the model and the transistor channel (the demod 
 
 The polynomial fits the DC grid within 0.11 % FS at every corner. The feedthrough terms and the output offset are near zero here, because the runs have no mismatch. The model reads at most 0.26 mV above and 0.03 mV below the transistors, with the largest difference at 200 mV.
 
-The long records run on the model. `make sweep-linearity` steps Vx and Vy over +-200 mV in 10 mV steps at each locked corner and checks the model at the 81 points of the transistors' core_dc grid (runs/sweep_linearity.csv, doc/sweep_linearity.png). The model's largest linearity error is 1.13, 0.51, 0.71 and 2.19 % FS at tt, ss_cold, ss_hot and ff_cold, and it stays within 0.10 % FS of the extracted core at every check point. `make thd` runs Vx from 50 to 400 mVpp at 100 kHz with Vy at 200 mV DC at tt (runs/thd.csv, doc/thd.png). At 400 mVpp the model reads 0.51 % THD against 0.77 % on the transistors (core_thd). The model carries the core's DC curve only, and about a quarter of a percent of third harmonic appears in the transistors at 100 kHz alone, so the model's THD record reads low by that amount.
+The long records run on the model. `make sweep-linearity` steps Vx and Vy over +-200 mV in 10 mV steps at each locked corner and checks the model at the 81 points of the transistors' core_dc grid (runs/sweep_linearity.csv, doc/sweep_linearity.png). The model's largest linearity error is 1.09, 0.34, 0.86 and 2.63 % FS at tt, ss_cold, ss_hot and ff_cold, On the 81 core_dc points the same model reads 0.82, 0.28, 0.65 and 1.97 % FS, within 0.13 % FS of the extracted core. `make thd` runs Vx from 50 to 400 mVpp at 100 kHz with Vy at 200 mV DC at tt (runs/thd.csv, doc/thd.png). At 400 mVpp the model reads 0.47 % THD against 0.59 % on the transistors (core_thd). The model carries the core's DC curve only, so its THD record reads low by the part of the third harmonic that appears at 100 kHz alone (doc/failures.md).
 
 ## Ports
 
