@@ -91,7 +91,7 @@ crossings: layout schematic
 	  signoff sim build/crossings/crossings_tc.toml demod cmfb_loop -j $(JOBS) && \
 	  signoff sim build/crossings/crossings_tc_schematic.toml headroom -j $(JOBS); } | tee runs/crossings.log
 
-# Extracted core against the schematic with its wire-load estimates, and the wiring capacitance
+# Extracted core against the schematic copy with its extracted wire loads, and the wiring capacitance
 # that each drawing puts on its sensitive nets.
 EXTRACT_CORNERS := tt:tt:1.8:27 ss_hot:ss:1.62:85:high ss_res_low:ss:1.62:85:low
 CORE_NETS := gpa gna gpb gnb xa xb ga gb s op on

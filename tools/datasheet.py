@@ -421,7 +421,7 @@ def filter_corner(path):
 def power_table(path):
     figures = read_figures(path)
     names = [("power_core_uw", "mult_core, with its 1 uA bias copy"),
-             ("power_filter_uw", "filter, with its 0.5 uA bias copy"),
+             ("power_filter_uw", "filter, with its 0.47 uA bias copy"),
              ("power_reference_uw", "bias reference (ibias, 1 uA)"),
              ("power_total_uw", "total")]
     missing = [name for name, _ in names if name not in figures]
@@ -518,8 +518,7 @@ def generate(args):
     add(["", "The figures come from core_dc in the last `signoff run signoff/onadem.toml`, with sumnet, mult_core "
          "and bias extracted.", ""])
     add([f"k follows the bias current inversely, because the loads' overdrive is set by I_ref R_b. At tt "
-         f"(`make k-ibias`, runs/k_ibias.log, core_dc with the core extracted and sumnet, filter and bias from "
-         f"their schematics) k is "
+         f"(`make k-ibias`, runs/k_ibias.log, core_dc with sumnet, mult_core and bias extracted) k is "
          f"{k_points['ibias_0u9']['k']:.2f}, {k_points['ibias_1u0']['k']:.2f} and {k_points['ibias_1u1']['k']:.2f} "
          f"1/V at 0.9, 1.0 and 1.1 uA, about I^{k_exponent:.2f}, with linearity "
          f"{k_points['ibias_0u9']['lin_err_pct']:.2f}, {k_points['ibias_1u0']['lin_err_pct']:.2f} and "
@@ -621,9 +620,7 @@ def generate(args):
 
     add(["## Records outside CI", "",
          "`make crossings` (runs/crossings.log) runs the resistor and supply crossings with the extracted "
-         "core, as it was drawn before the squarer gates' power-down pull-downs went in. With en high the pull-downs "
-         "moved k, bandwidth, start-up and the loop margins by less than 0.5 % at the corners run again "
-         "(runs/powerdown.log). Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's "
+         "sumnet, mult_core and bias. Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's "
          "temperature coefficient, which ngspice drops. Headroom and the loop margins run on the schematic.", ""])
     add(crossing_lines)
     for corner, value in short:

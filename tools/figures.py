@@ -41,25 +41,16 @@ def is_number(text):
     return True
 
 
-def read(path, *columns):
+def table_lines(path):
+    """Non-blank lines of a wrdata file as (line number, fields)."""
     if not path.is_file():
         fail(f"{path}: no such file")
     lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
-    if not lines:
-        fail(f"{path}: empty file")
+    return [(number, fields) for number, fields in lines if fields]
 
-    _, names = lines[0]
-    if is_number(names[0]):
-        fail(f"{path}: no header row of vector names (set wr_vecnames)")
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        fail(f"{path}: column {', '.join(repeated)} appears more than once "
-             "(a complex vector, or wrdata without wr_singlescale)")
-    missing = [name for name in columns if name not in names]
-    if missing:
-        fail(f"{path}: no column {', '.join(missing)} (has {' '.join(names)})")
 
+def numbers(path, lines, names):
+    """The rows below the header as a finite array, one column a name."""
     rows = []
     for number, fields in lines[1:]:
         if len(fields) != len(names) or not all(map(is_number, fields)):
@@ -73,7 +64,25 @@ def read(path, *columns):
     if bad.size:
         row, column = bad[0]
         fail(f"{path}:{lines[row + 1][0]}: {names[column]} is {data[row, column]}")
-    return dict(zip(names, data.T))
+    return data
+
+
+def read(path, *columns):
+    lines = table_lines(path)
+    if not lines:
+        fail(f"{path}: empty file")
+
+    _, names = lines[0]
+    if is_number(names[0]):
+        fail(f"{path}: no header row of vector names (set wr_vecnames)")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        fail(f"{path}: column {', '.join(repeated)} appears more than once "
+             "(a complex vector, or wrdata without wr_singlescale)")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        fail(f"{path}: no column {', '.join(missing)} (has {' '.join(names)})")
+    return dict(zip(names, numbers(path, lines, names).T))
 
 
 def check_increasing(path, name, values, count=2):
@@ -453,26 +462,13 @@ SUM_TOLERANCE = 1e-3  # device powers against the total
 
 def read_spectra(path):
     """wrdata of a whole noise1 plot, whose scale appears twice."""
-    if not path.is_file():
-        fail(f"{path}: no such file")
-    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1)]
-    lines = [(number, fields) for number, fields in lines if fields]
+    lines = table_lines(path)
     if len(lines) < 2:
         fail(f"{path}: no data rows")
     _, names = lines[0]
     if is_number(names[0]) or names[0] != "frequency":
         fail(f"{path}: no header row starting with frequency (set wr_vecnames and wr_singlescale)")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names) or not all(map(is_number, fields)):
-            fail(f"{path}:{number}: garbled line, expected {len(names)} numbers")
-        rows.append([float(field) for field in fields])
-    data = np.array(rows)
-    bad = np.argwhere(~np.isfinite(data))
-    if bad.size:
-        row, column = bad[0]
-        fail(f"{path}:{lines[row + 1][0]}: {names[column]} is {data[row, column]}")
+    data = numbers(path, lines, names)
 
     spectra = {}
     for name, values in zip(names, data.T):

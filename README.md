@@ -50,7 +50,7 @@ sumnet, mult_core and bias are drawn (see Layout below), and every bench of sign
 
 signoff/onadem.toml ends SIGNOFF PASS with every row met and 4 of 4 planted faults caught, and signoff/schematic.toml ends SIGNOFF OPEN on noise_10hz alone. The core gives 8.2 uV/rtHz of the 9.31 at 10 Hz by itself (its squarers and mirror inputs), so no filter sizing reaches the goal. The sizing attempts are in doc/failures.md, and the row stands in signoff/pending, which CI prints. The offset sigma is an estimate from 30 fixed-seed samples: it read 8.16 mV before the core's four pull-downs were added and 5.95 mV after, because the added devices change the draw, so about 2 mV of its 4 mV margin is sampling spread.
 
-The datasheet, doc/datasheet.md (`make datasheet`), gives every row with its margin, the power-down state, the power by block, the source-loading law, k against the bias current, the noise split and the main curves. `make crossings` (runs/crossings.log, run with the core extracted before its pull-downs went in) meets every row at tt with low and with high resistors, at ss, 1.62 V, 85 C with low resistors, at ff, 1.98 V, -20 C with high resistors and at ff, 1.62 V, 85 C: linearity at most 1.99 % FS, k 3.18 to 4.39, bandwidth at least 6.83 MHz, mirror loop margin at least 62.9 degrees and headroom at least 56.7 mV. With the filter's resistor temperature coefficient applied as well, the locked corners and ss, 1.62 V, 85 C with low resistors keep at least 53.0 mV of headroom. `make k-ibias` (runs/k_ibias.log) gives k of 4.18, 3.78 and 3.46 at tt with ibias at 0.9, 1.0 and 1.1 uA, so k goes about as 1/ibias, and an ibias referenced to res_high_po would cancel the resistor corner in I_ref R_b.
+The datasheet, doc/datasheet.md (`make datasheet`), gives every row with its margin, the power-down state, the power by block, the source-loading law, k against the bias current, the noise split and the main curves. `make crossings` (runs/crossings.log, sumnet, mult_core and bias extracted, the loop margins and headroom on the schematic copy) meets every row at tt with low and with high resistors, at ss, 1.62 V, 85 C with low resistors, at ff, 1.98 V, -20 C with high resistors and at ff, 1.62 V, 85 C: linearity at most 2.01 % FS, k 3.19 to 4.40, bandwidth at least 6.80 MHz, mirror loop margin at least 62.9 degrees and headroom at least 56.7 mV. With the filter's resistor temperature coefficient applied as well, the locked corners and ss, 1.62 V, 85 C with low resistors keep at least 53.0 mV of headroom. `make k-ibias` (runs/k_ibias.log, three blocks extracted) gives k of 4.19, 3.79 and 3.47 at tt with ibias at 0.9, 1.0 and 1.1 uA, so k goes about as 1/ibias, and an ibias referenced to res_high_po would cancel the resistor corner in I_ref R_b.
 
 ## Layout
 
@@ -68,7 +68,7 @@ The pictures are drawn from the GDS by layout/render.py (`make layout-plot`).
 
 ![sumnet layout](doc/sumnet_layout.png) ![bias layout](doc/bias_layout.png)
 
-sumnet is one row of eight 1/300 um res_high_po serpentines, all in one width and direction, between dummies. The order (xp-sp, yn-sn, xp-dp, yp-dn, xn-dn, yn-dp, xn-sn, yp-sp) gives each output's two resistors one centroid in the middle of the row, and gives s and d equal gains from Vx alone and from Vy alone under a linear gradient. Each channel of met3 tracks is closed by a vss track at both ends, so both nets of a pair carry the same wiring (14.8 to 15.3 fF on every port).
+sumnet is one row of eight 1/300 um res_high_po serpentines, all in one width and direction, between dummies. The order (xp-sp, yn-sn, xp-dp, yp-dn, xn-dn, yn-dp, xn-sn, yp-sp) gives each output's two resistors one centroid in the middle of the row, and gives s and d equal gains from Vx alone and from Vy alone under a linear gradient. Each channel of met3 tracks is closed by a vss track at both ends, so both nets of a pair carry the same wiring (14.8 to 15.3 fF on every port in `make extract`, runs/extract.log).
 
 bias draws the reference (r), the core copy (c) and the filter's series pair (a over b) as 2/20 um fingers, upright, in the order a r c b b c r a between dummies, with the power-down switches in a row beside them.
 
@@ -123,7 +123,7 @@ The long records run on the model. `make sweep-linearity` steps Vx and Vy over +
 | en | in | vss or vdd | high runs the channel; low powers it down, with outp and outn clamped to vss |
 | vdd, vss | supply | 1.62 V to 1.98 V | |
 
-k is defined through the bench bridge, with 10 kOhm of source per x wire and 1 kOhm per y wire. The sumnet then keeps about 0.90 of the pin gain, and core_dc also prints k at the pins (k_pin, 3.90 at tt on the extracted core) and with no source resistance (k_rs0).
+k is defined through the bench bridge, with 10 kOhm of source per x wire and 1 kOhm per y wire. The sumnet then keeps about 0.90 of the pin gain, and core_dc also prints k at the pins (k_pin, 4.22 at tt, three blocks extracted, signoff run) and with no source resistance (k_rs0).
 
 ## Use
 

@@ -43,7 +43,7 @@ All rows below define k through the bench bridge, Rs = 10 kOhm and Rr = 1 kOhm, 
 
 The figures come from core_dc in the last `signoff run signoff/onadem.toml`, with sumnet, mult_core and bias extracted.
 
-k follows the bias current inversely, because the loads' overdrive is set by I_ref R_b. At tt (`make k-ibias`, runs/k_ibias.log, core_dc with the core extracted and sumnet, filter and bias from their schematics) k is 4.18, 3.78 and 3.46 1/V at 0.9, 1.0 and 1.1 uA, about I^-0.94, with linearity 1.60, 0.84 and 0.46 % FS. An ibias derived from a voltage across res_high_po moves inversely with the sheet resistance, so I_ref R_b, and with it k, no longer follows the resistor corner.
+k follows the bias current inversely, because the loads' overdrive is set by I_ref R_b. At tt (`make k-ibias`, runs/k_ibias.log, core_dc with sumnet, mult_core and bias extracted) k is 4.19, 3.79 and 3.47 1/V at 0.9, 1.0 and 1.1 uA, about I^-0.94, with linearity 1.62, 0.84 and 0.46 % FS. An ibias derived from a voltage across res_high_po moves inversely with the sheet resistance, so I_ref R_b, and with it k, no longer follows the resistor corner.
 
 ## Results
 
@@ -113,7 +113,7 @@ The supply current of each block was taken at tt, 1.8 V, 27 C with in-phase 200 
 | Block | Power (uW) |
 |---|---|
 | mult_core, with its 1 uA bias copy | 50.6 |
-| filter, with its 0.5 uA bias copy | 3.7 |
+| filter, with its 0.47 uA bias copy | 3.7 |
 | bias reference (ibias, 1 uA) | 1.8 |
 | total | 56.0 |
 
@@ -184,19 +184,19 @@ The THD against amplitude, on the model with transistor check points (runs/thd.c
 
 ## Records outside CI
 
-`make crossings` (runs/crossings.log) runs the resistor and supply crossings with the extracted core, as it was drawn before the squarer gates' power-down pull-downs went in. With en high the pull-downs moved k, bandwidth, start-up and the loop margins by less than 0.5 % at the corners run again (runs/powerdown.log). Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's temperature coefficient, which ngspice drops. Headroom and the loop margins run on the schematic.
+`make crossings` (runs/crossings.log) runs the resistor and supply crossings with the extracted sumnet, mult_core and bias. Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's temperature coefficient, which ngspice drops. Headroom and the loop margins run on the schematic.
 
 | Crossing | k (1/V) | linearity (% FS) | bandwidth (MHz) | output (mV) | residue (dB) | CMFB PM (deg) | mirror PM (deg) | servo PM (deg) | headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_res_low | 4.25 | 1.99 | 8.97 |  |  | 71.6 | 63.8 | 68.7 | 71.2 |
-| tt_res_high | 3.43 | 0.288 | 9.39 |  |  | 74.7 | 68.5 | 69.5 | 118 |
-| ss_res_low | 4.39 | 1.78 | 6.83 |  |  | 70.4 | 64.3 | 77.2 | 56.7 |
-| ff_res_high | 3.18 | 0.136 | 12.5 |  |  | 76.0 | 62.9 | 72.8 | 129 |
-| ff_hot_low_supply | 3.72 | 0.791 | 7.63 |  |  | 72.0 | 68.5 | 71.6 | 85.2 |
-| ss_cold_tc |  |  |  | 70.9 | 75.5 | 76.2 |  |  | 133 |
-| ss_hot_tc |  |  |  | 74.4 | 73.3 | 73.6 |  |  | 63.7 |
-| ff_cold_tc |  |  |  | 81.7 | 66.6 | 73.2 |  |  | 90.4 |
-| ss_res_low_tc |  |  |  | 87.1 | 64.4 | 70.2 |  |  | 53.0 |
+| tt_res_low | 4.26 | 2.01 | 8.85 |  |  | 71.6 | 63.9 | 68.9 | 71.2 |
+| tt_res_high | 3.43 | 0.291 | 9.14 |  |  | 74.7 | 68.5 | 69.6 | 118 |
+| ss_res_low | 4.40 | 1.79 | 6.80 |  |  | 70.4 | 64.4 | 77.3 | 56.7 |
+| ff_res_high | 3.19 | 0.139 | 12.0 |  |  | 76.0 | 62.9 | 72.9 | 129 |
+| ff_hot_low_supply | 3.73 | 0.795 | 7.54 |  |  | 72.0 | 68.6 | 71.8 | 85.2 |
+| ss_cold_tc |  |  |  | 71.0 | 75.5 | 76.2 |  |  | 133 |
+| ss_hot_tc |  |  |  | 74.5 | 73.3 | 73.6 |  |  | 63.7 |
+| ff_cold_tc |  |  |  | 82.0 | 66.5 | 73.2 |  |  | 90.4 |
+| ss_res_low_tc |  |  |  | 87.3 | 64.4 | 70.2 |  |  | 53.0 |
 
 `make extract` (runs/extract.log) compares the extracted core with the schematic copy, which carries the extraction's wiring as wire loads on the core's sensitive nets. The wiring capacitance on the sensitive nets of the three drawn blocks is gpa 77 fF, gna 80 fF, gpb 81 fF, gnb 73 fF, xa 31 fF, xb 32 fF, ga 48 fF, gb 45 fF, s 51 fF, op 13 fF, on 13 fF, xp 15 fF, xn 15 fF, yp 15 fF, yn 15 fF, sp 15 fF, sn 15 fF, dp 15 fF, dn 15 fF, ibias 7 fF, ibc 12 fF, ibf 8 fF, ref 79 fF.
 
@@ -206,7 +206,7 @@ The THD against amplitude, on the model with transistor check points (runs/thd.c
 | ss_hot | 3.75 | 3.76 | 6.65 | 7.01 |
 | ss_res_low | 4.40 | 4.42 | 6.80 | 7.22 |
 
-`make offset-split` (runs/offset_mult_core.log, runs/offset_filter.log) gives an output offset sigma of 5.86 mV with mismatch in mult_core alone and 3.65 mV with mismatch in the filter alone, on the schematic at tt with 30 samples.
+`make offset-split` (runs/offset_mult_core.log, runs/offset_filter.log) gives an output offset sigma of 6.48 mV with mismatch in mult_core alone and 2.97 mV with mismatch in the filter alone, on the schematic at tt with 30 samples.
 
 ## Layout
 

@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure below was met while the first-cut channel was brought up on the schematic. We keep the cause and the fix, so that the same slip is not made again when the core is drawn.
+Each failure below was met while the channel was brought up, the core drawn and then the power-down mode, the noise sizing and the summing network and bias drawings added. We keep the cause and the fix, so that the same slip is not made again.
 
 ## Triode loads near saturation expanded k
 
@@ -224,3 +224,15 @@ Each failure below was met while the first-cut channel was brought up on the sch
 - Seen in `signoff run signoff/mult_core.toml`: KLayout and Magic both reported met2 spacing (m2.2) at the squarer gates' pull-downs, first drawn at 0.42/0.5 um.
 - Cause: a gate's met2 column drops from the middle of its first finger, which at 0.5 um lies only 0.415 um from the strip columns beside it, and a column is 0.37 um wide.
 - Fix: the pull-downs are 1 um long, which parts the columns by 0.295 um. The longer gate also leaks less while en is high.
+
+## Planted faults that stopped applying
+
+- Seen in the faults check of `signoff run signoff/onadem.toml` after the filter's flicker sizing: both sense-swap entries ended in an error (1 out of 1 hunk failed), not in a catch. The power-down fault's patch likewise no longer applied once bias lost its wire loads.
+- Cause: a patch carries the lines around its change as context, and the resizing and the new comments moved them. The power-down fault also edited only circuits/bias.spice, while the drawn bias reaches the benches through its extraction.
+- Fix: each patch was written again against the present files, and the power-down fault now edits layout/bias.py as well, with `build = "make layout"`. Every patch is dry-run with `patch -p1 --dry-run` before a sign-off run, and the faults check catches all four (15.4 uA with the power-down fault, 500 us and -104 to -107 degrees with the sense swap, k 1.25 with the triode width).
+
+## Bias copy bench with a stale filter load
+
+- Seen in benches/bias_copies.sp: the filter line was loaded by the biquad's old 96/8 diode after the filter grew it to 144/12 for flicker noise.
+- Cause: the bench copies the diode's size from circuits/filter.spice by hand.
+- Fix: the bench's load is the 144/12 diode, and signoff/bias.toml still ends SIGNOFF PASS with a copy error of at most 1.69 %.
