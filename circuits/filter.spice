@@ -27,10 +27,10 @@ xdiode_control control control vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96
 xdiode_spill spill spill vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; keeps the pairs balanced
 .ends cmfb
 
-* BIQUAD
-* G1 = G2 = G3 = G and G4 = G/2, so Q = 0.707 needs C2 = C1/8 and the DC gain is G1/G2.
-* The sense inputs of both CMFB amplifiers are ports so that the loop testbench can break them.
-.subckt biquad inp inn outp outn ibf vdd vss midp midn sense1p sense1n sense2p sense2n
+* FILTER
+* A biquad of two integrators. G1 = G2 = G3 = G and G4 = G/2, so Q = 0.707 needs C2 = C1/8 and
+* the DC gain is G1/G2. It is drawn flat, so every net that a bench reads is at this level.
+.subckt filter inp inn outp outn ibf en enb vdd vss
 
 * BIAS
 xdiode ibf ibf vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=12 ad=41.76 as=41.76 pd=288.58 ps=288.58 ; three tail units, 0.475 uA
@@ -51,6 +51,8 @@ xsink1n low1n nbias vss vss sky130_fd_pr__nfet_01v8 w=57.6 l=12 ad=16.70 as=16.7
 xcasc1p midp ncasc low1p vss sky130_fd_pr__nfet_01v8 w=38.4 l=8 ad=11.14 as=11.14 pd=77.38 ps=77.38 ; a bare sink's output conductance would cut the DC gain by 6 %
 xcasc1n midn ncasc low1n vss sky130_fd_pr__nfet_01v8 w=38.4 l=8 ad=11.14 as=11.14 pd=77.38 ps=77.38
 xcmfb1 sense1p sense1n vcmf_mid control1 ibf vdd vss cmfb
+xsense1p midp sense1p vss sky130_fd_pr__res_xhigh_po w=1 l=5 ; 10k in the sense path, where the loop bench breaks the CMFB loop
+xsense1n midn sense1n vss sky130_fd_pr__res_xhigh_po w=1 l=5
 xtrim1p lowtrim1p control1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; last half unit, a copy of the control diode
 xtrim1n lowtrim1n control1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcasctrim1p midp ncasc lowtrim1p vss sky130_fd_pr__nfet_01v8 w=12.8 l=8 ad=3.71 as=3.71 pd=26.18 ps=26.18 ; same density as the sink cascodes
@@ -66,14 +68,12 @@ xdamping outp outn vss sky130_fd_pr__res_xhigh_po w=1 l={3116*filter_res_scale} 
 xsink2p outp nbias vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=12 ad=5.57 as=5.57 pd=38.98 ps=38.98 ; half unit, a mismatch here only moves the middle nodes
 xsink2n outn nbias vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=12 ad=5.57 as=5.57 pd=38.98 ps=38.98
 xcmfb2 sense2p sense2n vcmf control2 ibf vdd vss cmfb
+xsense2p outp sense2p vss sky130_fd_pr__res_xhigh_po w=1 l=5
+xsense2n outn sense2n vss sky130_fd_pr__res_xhigh_po w=1 l=5
 xtrim2p outp control2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xtrim2n outn control2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcap2p outp vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54 ; 3.4 pF differential with the 1 pF loads, grounded for the CMFB
 xcap2n outn vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
-.ends biquad
-
-.subckt filter inp inn outp outn ibf en enb vdd vss
-xbiquad inp inn outp outn ibf vdd vss midp midn midp midn outp outn biquad
 
 * POWER-DOWN
 xpark ibf en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; every PMOS copy off
