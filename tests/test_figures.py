@@ -294,10 +294,20 @@ def make_bias(directory, reference=1e-6, core=1.0, filter_copy=0.47):
     return ["bias_copies.dat"]
 
 
+def make_filter(directory, natural=5e3, quality=1 / math.sqrt(2), dc=0.98):
+    frequency = np.logspace(1, 6, 251)
+    ratio = frequency / natural
+    response = dc / (1 - ratio ** 2 + 1j * ratio / quality)
+    write(directory / "filter_ac.dat", {"frequency": frequency, "gain_db": 20 * np.log10(np.abs(response)),
+                                        "phase_deg": np.degrees(np.angle(response))})
+    return ["filter_ac.dat"]
+
+
 MAKERS = {"core_dc": make_core_dc, "core_ac": make_core_ac, "core_thd": make_core_thd,
           "mirror_loop": make_mirror_loop, "servo_loop": make_servo_loop, "cmfb_loop": make_cmfb_loop, "demod": make_demod,
           "offset": make_offset, "quad": make_quad, "startup": make_startup, "powerdown": make_powerdown,
-          "headroom": make_headroom, "noise": make_noise, "sumnet_weights": make_sumnet, "bias_copies": make_bias}
+          "headroom": make_headroom, "noise": make_noise, "sumnet_weights": make_sumnet, "bias_copies": make_bias,
+          "filter_ac": make_filter}
 
 
 def extra_args(bench, directory):
@@ -889,3 +899,32 @@ def test_garbled_line(tmp_path, bench, garble):
 def test_hand_written_cases(tmp_path, name):
     (tmp_path / "offset.dat").write_text((CASES / name).read_text())
     fails("offset", tmp_path)
+
+
+def test_filter_ac_butterworth(tmp_path):
+    make_filter(tmp_path)
+    figures = passes("filter_ac", tmp_path)
+    assert figures["dc_db"] == pytest.approx(20 * math.log10(0.98), abs=1e-6)
+    assert figures["f3db_khz"] == pytest.approx(5.0, rel=2e-3)
+    assert figures["f0_khz"] == pytest.approx(5.0, rel=2e-3)
+    assert figures["q"] == pytest.approx(1 / math.sqrt(2), rel=2e-3)
+
+
+def test_filter_ac_peaked(tmp_path):
+    make_filter(tmp_path, natural=2.5e3, quality=1.4)
+    figures = passes("filter_ac", tmp_path)
+    x = 1 / (2 * 1.4 ** 2)
+    corner = 2.5 * math.sqrt(1 - x + math.sqrt((1 - x) ** 2 + 1))
+    assert figures["f3db_khz"] == pytest.approx(corner, rel=3e-3)
+    assert figures["f0_khz"] == pytest.approx(2.5, rel=2e-3)
+    assert figures["q"] == pytest.approx(1.4, rel=3e-3)
+
+
+def test_filter_ac_inverted(tmp_path):
+    make_filter(tmp_path, dc=-0.98)
+    fails("filter_ac", tmp_path, message="not a non-inverting low-pass")
+
+
+def test_filter_ac_never_falls(tmp_path):
+    make_filter(tmp_path, natural=5e7)
+    fails("filter_ac", tmp_path, message="never crosses")

@@ -644,9 +644,40 @@ def bias_copies(directory, args):
     report("copy_err_pct", max(abs(core - 1), abs(filter_copy / FILTER_COPY - 1)) * 100)
 
 
+def filter_ac(directory, args):
+    path = directory / "filter_ac.dat"
+    table = read(path, "frequency", "gain_db", "phase_deg")
+    frequency, gain, phase = table["frequency"], table["gain_db"], table["phase_deg"]
+    check_increasing(path, "frequency", frequency)
+    if frequency[0] <= 0:
+        fail(f"{path}: frequency must be positive")
+
+    # An inverting or broken filter starts far from 0 degrees, which no corner frequency can mend.
+    phase = np.degrees(np.unwrap(np.radians(phase)))
+    if abs(phase[0]) > 10:
+        fail(f"{path}: phase {phase[0]:.4g} deg at the lowest frequency, not a non-inverting low-pass")
+    log_f = np.log10(frequency)
+
+    def where(values, level):
+        below = np.nonzero(values <= level)[0]
+        if not below.size or below[0] == 0:
+            fail(f"{path}: the response never crosses {level:.4g}")
+        index = below[0]
+        fraction = crossing(values, level, index)
+        return index, 10 ** (log_f[index - 1] + fraction * (log_f[index] - log_f[index - 1])), fraction
+
+    _, corner, _ = where(gain, gain[0] - 3.0)
+    index, natural, fraction = where(phase, -90.0)
+    peak = gain[index - 1] + fraction * (gain[index] - gain[index - 1])
+    report("dc_db", gain[0])
+    report("f3db_khz", corner / 1e3)
+    report("f0_khz", natural / 1e3)
+    report("q", 10 ** ((peak - gain[0]) / 20))
+
+
 BENCHES = {bench.__name__: bench for bench in (
     core_dc, core_ac, core_thd, mirror_loop, servo_loop, cmfb_loop, demod, offset, quad, startup, powerdown, headroom,
-    noise, sumnet_weights, bias_copies)}
+    noise, sumnet_weights, bias_copies, filter_ac)}
 
 
 def main():
