@@ -72,7 +72,8 @@ CROSSINGS := tt_res_low:tt:1.8:27:low tt_res_high:tt:1.8:27:high ss_res_low:ss:1
 	ff_res_high:ff:1.98:-20:high ff_hot_low_supply:ff:1.62:85
 
 # Locked corners off 27 C, and the hot low-resistor crossing, with the filter's res_xhigh_po lengths
-# scaled by 1 + tc (T - 27).
+# scaled by 1 + tc (T - 27). The scale reaches only the filter's schematic, so these runs take the
+# filter from it and the other blocks from their extractions.
 TEMPERATURE_CORNERS := ss_cold_tc:ss:1.62:-20:high ss_hot_tc:ss:1.62:85:high ff_cold_tc:ff:1.98:-20:low \
 	ss_res_low_tc:ss:1.62:85:low
 
@@ -91,18 +92,24 @@ crossings: layout schematic
 	  signoff sim build/crossings/crossings_tc.toml demod cmfb_loop -j $(JOBS) && \
 	  signoff sim build/crossings/crossings_tc_schematic.toml headroom -j $(JOBS); } | tee runs/crossings.log
 
-# Extracted core against the schematic copy with its extracted wire loads, and the wiring capacitance
-# that each drawing puts on its sensitive nets.
+# Extracted core against the schematic copy with its extracted wire loads, the extracted filter
+# against its schematic (f0, Q, -3 dB), and the wiring capacitance that each drawing puts on its
+# sensitive nets, with the difference within each pair of the filter.
 EXTRACT_CORNERS := tt:tt:1.8:27 ss_hot:ss:1.62:85:high ss_res_low:ss:1.62:85:low
 CORE_NETS := gpa gna gpb gnb xa xb ga gb s op on
 SUMNET_NETS := xp xn yp yn sp sn dp dn
 BIAS_NETS := ibias ibc ibf ref
+FILTER_NETS := inp inn midp midn outp outn sense1p sense1n sense2p sense2n
+FILTER_PAIRS := --pair inp inn --pair midp midn --pair outp outn --pair sense1p sense1n --pair sense2p sense2n
 
 extract: layout schematic
 	@mkdir -p build/extract runs
 	signoff extract signoff/mult_core.toml mult_core
 	signoff extract signoff/sumnet.toml sumnet
 	signoff extract signoff/bias.toml bias
+	signoff extract signoff/filter.toml filter
+	sed 's|^layout = "build/gds/{cell}.gds"$$|layout = ""|' signoff/filter.toml > build/extract/filter_schematic.toml
+	grep -q '^layout = ""$$' build/extract/filter_schematic.toml
 	$(SIM_CONFIG) $(EXTRACT_CORNERS:%=--corner %) --bench core_dc --bench core_ac \
 		--out build/extract/core_extracted.toml
 	$(SIM_CONFIG) --schematic 'build/schematic/{cell}.spice' $(EXTRACT_CORNERS:%=--corner %) \
@@ -113,8 +120,13 @@ extract: layout schematic
 	  $(PYTHON) tools/net_caps.py build/extracted/sumnet.spice $(SUMNET_NETS) && \
 	  echo "wiring capacitance of build/extracted/bias.spice (fF)" && \
 	  $(PYTHON) tools/net_caps.py build/extracted/bias.spice $(BIAS_NETS) && \
+	  echo "wiring capacitance of build/extracted/filter.spice (fF)" && \
+	  $(PYTHON) tools/net_caps.py build/extracted/filter.spice $(FILTER_NETS) $(FILTER_PAIRS) && \
 	  signoff sim build/extract/core_extracted.toml core_dc core_ac -j $(JOBS) && \
-	  signoff sim build/extract/core_schematic.toml core_dc core_ac -j $(JOBS); } | tee runs/extract.log
+	  signoff sim build/extract/core_schematic.toml core_dc core_ac -j $(JOBS) && \
+	  echo "filter alone, extracted and then schematic, at the corners of signoff/filter.toml" && \
+	  signoff sim signoff/filter.toml filter_ac -j $(JOBS) && \
+	  signoff sim build/extract/filter_schematic.toml filter_ac -j $(JOBS); } | tee runs/extract.log
 
 # offset with mismatch in one block alone, same seeds as the offset row
 offset-split:

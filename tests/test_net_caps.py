@@ -54,3 +54,16 @@ def test_netlist_without_capacitors_fails(tmp_path):
     bad.write_text("X0 op sp vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n")
     result = run(str(bad), "op")
     assert result.returncode != 0 and "no capacitor" in result.stderr
+
+
+# PAIRS
+def test_pair_difference_in_both_orders():
+    values = figures(run(str(CASE), "op", "on", "--pair", "op", "on").stdout)
+    assert values["op_on_difference_ff"] == 9.5
+    values = figures(run(str(CASE), "op", "on", "--pair", "on", "op").stdout)
+    assert values["on_op_difference_ff"] == -9.5
+
+
+def test_pair_of_unlisted_net_fails():
+    result = run(str(CASE), "op", "--pair", "op", "on")
+    assert result.returncode != 0 and "not among the nets" in result.stderr

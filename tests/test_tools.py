@@ -457,3 +457,27 @@ def test_power_down_decks_feed_ibias_from_a_mirror(bench):
     sources = [fields for fields in lines if fields and fields[0].lower().startswith("i")]
     assert sources and not any("ibias" in fields[1:3] for fields in sources)
     assert any(fields[0] == "xmirror_out" for fields in lines if fields)
+
+
+DRAWN_FILTER = PROJECT.replace('[[bench]]\nname = "demod"',
+                               '[[cell]]\nname = "filter"\nlayout = "build/gds/filter.gds"\n[[bench]]\nname = "demod"', 1)
+
+
+def test_sim_config_takes_the_drawn_filter_without_the_scale(tmp_path):
+    out = tmp_path / "sim.toml"
+    result = run("tools/sim_config.py", "--config", project(tmp_path, DRAWN_FILTER), "--corner", "c:tt:1.8:27",
+                 "--bench", "demod", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    assert "filter from the extraction of build/gds/filter.gds" in result.stdout
+
+
+def test_sim_config_scaled_filter_comes_from_its_schematic(tmp_path):
+    out = tmp_path / "sim.toml"
+    result = run("tools/sim_config.py", "--config", project(tmp_path, DRAWN_FILTER), "--filter-tc",
+                 "--corner", "c:ss:1.62:85:high", "--bench", "demod", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    config = tomllib.loads(out.read_text())
+    assert {"name": "filter", "layout": ""} in config["cell"]
+    assert {"name": "mult_core", "layout": "build/gds/mult_core.gds", "parasitics": "c"} in config["cell"]
+    assert "sumnet, filter from the schematic" in result.stdout
+    assert "mult_core from the extraction" in result.stdout

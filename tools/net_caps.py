@@ -68,6 +68,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Wiring capacitance of nets in an extracted netlist")
     parser.add_argument("netlist")
     parser.add_argument("nets", nargs="+")
+    parser.add_argument("--pair", nargs=2, action="append", default=[], metavar=("FIRST", "SECOND"),
+                        help="also print the first net's capacitance less the second's")
     args = parser.parse_args(argv)
 
     path = Path(args.netlist)
@@ -80,12 +82,19 @@ def main(argv=None):
         print(f"net_caps: {path}: {error}", file=sys.stderr)
         return 1
     seen = {net for first, second, _ in elements for net in (first, second)}
+    unlisted = [net for pair in args.pair for net in pair if net not in args.nets]
+    if unlisted:
+        print(f"net_caps: a pair names {', '.join(unlisted)}, which is not among the nets", file=sys.stderr)
+        return 1
     missing = [net for net in args.nets if net not in seen]
     if missing:
         print(f"net_caps: {path}: no capacitor on {', '.join(missing)}", file=sys.stderr)
         return 1
-    for net, farad in net_totals(elements, args.nets).items():
+    totals = net_totals(elements, args.nets)
+    for net, farad in totals.items():
         print(f"{net}_ff = {farad * 1e15:.2f}")
+    for first, second in args.pair:
+        print(f"{first}_{second}_difference_ff = {(totals[first] - totals[second]) * 1e15:.2f}")
     return 0
 
 

@@ -146,6 +146,16 @@ def override_schematic(config, schematic):
     config["cell"] = cells
 
 
+def filter_from_schematic(config):
+    """The drawn filter's extraction has fixed res_xhigh_po lengths, which the temperature scale
+    cannot reach, so the filter is simulated from its schematic and the other blocks stay as drawn."""
+    cells = [entry for entry in config.get("cell", []) if entry.get("name") != "filter"]
+    drawn = [entry for entry in config.get("cell", []) if entry.get("name") == "filter"]
+    entry = {key: value for key, value in (drawn or [{"name": "filter"}])[0].items() if key not in CELL_KEYS}
+    entry["layout"] = ""
+    config["cell"] = cells + [entry]
+
+
 def write_config(config, name, corners, benches):
     known = {bench["name"]: bench for bench in config["bench"]}
     unknown = [bench for bench in benches if bench not in known]
@@ -175,7 +185,8 @@ def main():
     parser.add_argument("--config", default="signoff/onadem.toml",
                         help="configuration whose [library], [[cell]] and [[bench]] entries are taken")
     parser.add_argument("--filter-tc", action="store_true",
-                        help=f"scale the filter's res_xhigh_po lengths by 1 + tc (T - 27), tc = {FILTER_TC} 1/K")
+                        help=f"scale the filter's res_xhigh_po lengths by 1 + tc (T - 27), tc = {FILTER_TC} 1/K, "
+                        "on the filter's schematic")
     parser.add_argument("--schematic", help="simulate every block from these schematics, e.g. build/x/{cell}.spice")
     args = parser.parse_args()
 
@@ -184,6 +195,8 @@ def main():
         config = read_config(args.config)
         if args.schematic:
             override_schematic(config, args.schematic)
+        if args.filter_tc:
+            filter_from_schematic(config)
         corners = [parse_corner(text, args.filter_tc) for text in args.corner]
         names = [corner["name"] for corner in corners]
         if len(set(names)) != len(names):
