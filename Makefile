@@ -46,7 +46,7 @@ schematic: layout
 
 # DRAWN BLOCKS
 # KLayout's Python draws them; the GDS stays under build/
-DRAWN := mult_core sumnet bias
+DRAWN := mult_core sumnet bias filter
 
 layout:
 	@mkdir -p build/gds
@@ -55,11 +55,12 @@ layout:
 		$(PYTHON_EXE) layout/$$cell.py || exit 1; \
 	done
 
-# bias is twice as wide as it is high, and so is its picture
+# bias is twice as wide as it is high, the filter a little taller than wide, and so are their pictures
 layout-plot: layout
 	$(PYTHON_EXE) layout/render.py build/gds/mult_core.gds doc/mult_core_layout.png
 	$(PYTHON_EXE) layout/render.py build/gds/sumnet.gds doc/sumnet_layout.png
 	$(PYTHON_EXE) layout/render.py build/gds/bias.gds doc/bias_layout.png --width 1000 --height 500
+	$(PYTHON_EXE) layout/render.py build/gds/filter.gds doc/filter_layout.png --width 660 --height 800
 
 signoff: schematic layout
 	@for config in $(CONFIGS); do \
@@ -93,8 +94,9 @@ crossings: layout schematic
 	  signoff sim build/crossings/crossings_tc_schematic.toml headroom -j $(JOBS); } | tee runs/crossings.log
 
 # Extracted core against the schematic copy with its extracted wire loads, the extracted filter
-# against its schematic (f0, Q, -3 dB), and the wiring capacitance that each drawing puts on its
-# sensitive nets, with the difference within each pair of the filter.
+# against its schematic (f0, Q, -3 dB), the wiring capacitance that each drawing puts on its
+# sensitive nets, with the difference within each pair of the filter, and the filter's resistor
+# lengths with their segments joined.
 EXTRACT_CORNERS := tt:tt:1.8:27 ss_hot:ss:1.62:85:high ss_res_low:ss:1.62:85:low
 CORE_NETS := gpa gna gpb gnb xa xb ga gb s op on
 SUMNET_NETS := xp xn yp yn sp sn dp dn
@@ -122,6 +124,8 @@ extract: layout schematic
 	  $(PYTHON) tools/net_caps.py build/extracted/bias.spice $(BIAS_NETS) && \
 	  echo "wiring capacitance of build/extracted/filter.spice (fF)" && \
 	  $(PYTHON) tools/net_caps.py build/extracted/filter.spice $(FILTER_NETS) $(FILTER_PAIRS) && \
+	  echo "resistor lengths of build/extracted/filter.spice against circuits/filter.spice (um)" && \
+	  $(PYTHON) tools/resistor_lengths.py build/extracted/filter.spice circuits/filter.spice filter && \
 	  signoff sim build/extract/core_extracted.toml core_dc core_ac -j $(JOBS) && \
 	  signoff sim build/extract/core_schematic.toml core_dc core_ac -j $(JOBS) && \
 	  echo "filter alone, extracted and then schematic, at the corners of signoff/filter.toml" && \

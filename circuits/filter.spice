@@ -57,7 +57,8 @@ xtrim1p lowtrim1p control1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=
 xtrim1n lowtrim1n control1 vss vss sky130_fd_pr__nfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xcasctrim1p midp ncasc lowtrim1p vss sky130_fd_pr__nfet_01v8 w=12.8 l=8 ad=3.71 as=3.71 pd=26.18 ps=26.18 ; same density as the sink cascodes
 xcasctrim1n midn ncasc lowtrim1n vss sky130_fd_pr__nfet_01v8 w=12.8 l=8 ad=3.71 as=3.71 pd=26.18 ps=26.18
-xcap1 midp midn sky130_fd_pr__cap_mim_m3_1 w=107 l=107 ; 27 pF differential with the grounded pair
+xcap1a midp midn sky130_fd_pr__cap_mim_m3_1 w=53.5 l=107 ; half of 27 pF differential with the grounded pair, plates crossed with xcap1b so that midp and midn carry equal bottom-plate parasitics
+xcap1b midn midp sky130_fd_pr__cap_mim_m3_1 w=53.5 l=107
 xcap1p midp vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63 ; grounded part sets the CMFB crossover
 xcap1n midn vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 

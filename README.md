@@ -56,17 +56,22 @@ The datasheet, doc/datasheet.md (`make datasheet`), gives every row with its mar
 
 ![mult_core layout](doc/mult_core_layout.png)
 
-sumnet, mult_core and bias are drawn. `make layout` runs layout/sumnet.py, layout/mult_core.py and layout/bias.py, klayout.db scripts that share the device pieces of layout/devices.py (MOS with fingers, res_high_po and res_xhigh_po serpentines, MIM capacitor, taps), and writes build/gds/. Each block has its own configuration (signoff/sumnet.toml, signoff/mult_core.toml, signoff/bias.toml), which judges KLayout and Magic DRC, LVS against the block's schematic, extraction and one row on the extraction at tt, ss_hot and ff_cold. All three end SIGNOFF PASS (runs/layout_signoff.log). The filter is not drawn yet.
+sumnet, mult_core, bias and filter are drawn. `make layout` runs layout/sumnet.py, layout/mult_core.py, layout/bias.py and layout/filter.py, klayout.db scripts that share the device pieces of layout/devices.py (MOS with fingers, res_high_po and res_xhigh_po serpentines, MIM capacitor, taps), and writes build/gds/. Each block has its own configuration (signoff/sumnet.toml, signoff/mult_core.toml, signoff/bias.toml, signoff/filter.toml), which judges KLayout and Magic DRC, LVS against the block's schematic, extraction and one row on the extraction at tt, ss_hot and ff_cold. The first three end SIGNOFF PASS (runs/layout_signoff.log), and so does the filter's with its planted fault caught (runs/filter_layout.log).
 
 | Block | Size (um) | Area (um^2) | Row on its extraction |
 |---|---|---|---|
 | sumnet | 62.9 x 76.7 | 4,826 | feedthrough of Vx alone and Vy alone, 30 mismatch samples at tt, at most 0.5 % |
 | mult_core | 191.2 x 142.9 | 27,331 | k at tt, ss_hot and ff_cold, 2.8 to 5.2 1/V |
 | bias | 58.9 x 29.5 | 1,737 | ibc/ibias from 1 and ibf/ibias from 0.47, at most 3 % |
+| filter | 263.2 x 320.4 | 84,323 | -3 dB frequency of the filter alone at tt, ss_hot and ff_cold, 3.5 to 6.5 kHz |
 
 The pictures are drawn from the GDS by layout/render.py (`make layout-plot`).
 
 ![sumnet layout](doc/sumnet_layout.png) ![bias layout](doc/bias_layout.png)
+
+![filter layout](doc/filter_layout.png)
+
+The filter is drawn flat in one cell by layout/filter.py. Its MOS devices (layout/filter_mos.py) lie above y = 0 and come down on met4 stubs into a bus of met3 tracks, one a net, below them. Under the bus lie the MIM caps, mirrored about the axis of the midp and midn stubs: xcap2p over xcap1p on the left, the halves of the differential cap in the middle and their mirror images on the right. The differential cap is two halves with their plates crossed (xcap1a from midp to midn, xcap1b from midn to midp in circuits/filter.spice), so that midp and midn each carry one bottom plate. Every grounded cap has vss on its bottom plate. The resistors lie in one row under the caps, every res_xhigh_po 1 um wide in segments of 68 to 74 um joined in li1, all upright. The damping resistor, the sense pairs and dummies lie under the crossed halves, mirrored about the axis, and the other resistors lie under the grounded caps' vss plates. Each pair's tracks have quiet nets on both sides, and both nets of a pair run their verticals to the same depth. Magic gives midp and midn 1634 and 1626 fF of wiring, outp and outn 453 and 452 fF, and every resistor its schematic length (runs/filter_layout.log). Of the wiring on midp and midn, 1047 fF lies between them, most of it the met3-met4 overlap that Magic counts across the MIM area, and it lowers the extracted f0 at tt to 4.69 kHz from 4.96 kHz on the schematic.
 
 sumnet is one row of eight 1/300 um res_high_po serpentines, all in one width and direction, between dummies. The order (xp-sp, yn-sn, xp-dp, yp-dn, xn-dn, yn-dp, xn-sn, yp-sp) gives each output's two resistors one centroid in the middle of the row, and gives s and d equal gains from Vx alone and from Vy alone under a linear gradient. Each channel of met3 tracks is closed by a vss track at both ends, so both nets of a pair carry the same wiring (14.8 to 15.3 fF on every port in `make extract`, runs/extract.log).
 

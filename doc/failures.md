@@ -236,3 +236,15 @@ Each failure below was met while the channel was brought up, the core drawn and 
 - Seen in benches/bias_copies.sp: the filter line was loaded by the biquad's old 96/8 diode after the filter grew it to 144/12 for flicker noise.
 - Cause: the bench copies the diode's size from circuits/filter.spice by hand.
 - Fix: the bench's load is the 144/12 diode, and signoff/bias.toml still ends SIGNOFF PASS with a copy error of at most 1.69 %.
+
+## Crossed halves of the filter's differential cap
+
+- Seen in `signoff extract` of a two-cap test cell: two cap_mim_m3_1 halves between midp and midn, one with its top plate on midp and the other with its top plate on midn, did not match the schematic's single 107 x 107 um xcap1 (2 devices in the layout, 1 in the schematic). Two halves drawn the same way round did merge.
+- Cause: netgen merges parallel MIM caps only with their terminals in the same order, and does not permute a MIM's plates.
+- Fix: circuits/filter.spice gives xcap1 as two instances, xcap1a midp midn and xcap1b midn midp, each 53.5 x 107 um, so each half matches its own device. Their area is the old one, and their extra perimeter moves the schematic's f0 at tt from 4.963 kHz to 4.960 kHz (`signoff sim signoff/filter.toml filter_ac --corner tt --schematic`).
+
+## Filter floorplan too large with the resistors beside the caps
+
+- Seen in `signoff run signoff/filter.toml`: with the res_xhigh_po row between the bus and the caps, the filter measured 103,140 um^2, over the 90,000 um^2 aimed for, as the MOS part alone takes about 45,000 um^2.
+- Cause: the row and the caps each needed the filter's full width, one above the other.
+- Fix: the row lies under the caps, with 70.8 um segments in place of 56.6 um ones so that it fits their 119 um height. Under the crossed halves there are only the damping resistor, the sense pairs and dummies, mirrored about the axis, and every other resistor lies under the grounded caps' vss plates. The filter measures 84,323 um^2 with the MOS part of its branch at that time.
