@@ -14,7 +14,7 @@ xload_core3 ibc ibc core_source core_source sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1
 xload_core4 ibc ibc core_source core_source sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * FILTER LOAD
-* the biquad's 144/12 diode
+* the filter's 144/12 diode
 vmfilter vdd filter_source 0
 xload_filter ibf ibf filter_source filter_source sky130_fd_pr__pfet_01v8 w=144 l=12 ad=41.76 as=41.76 pd=288.58 ps=288.58
 

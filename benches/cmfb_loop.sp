@@ -1,32 +1,31 @@
-cmfb_loop: loop gain of both filter CMFB loops, broken at the sense inputs
+cmfb_loop: loop gain of both filter CMFB loops, broken in common mode at their sense resistors
 .include ../circuits/filter.spice
 
 vdd vdd 0 {vdd}
 vcm cm 0 0.25
 
-* FIRST INTEGRATOR LOOP
+* FILTER UNDER TEST
 ibf1 ibf1 0 dc 0.475u
-x1 cm cm out1p out1n ibf1 vdd 0 mid1p mid1n forward1p forward1n out1p out1n biquad
+x1 cm cm out1p out1n ibf1 vdd 0 vdd 0 filter
 cload1p out1p 0 1p
 cload1n out1n 0 1p
 
-* The inductors close the loop at DC, so the operating point is the closed-loop one.
-lbreak1p mid1p forward1p 1t
-lbreak1n mid1n forward1n 1t
-cinject1p forward1p drive1 1
-cinject1n forward1n drive1 1
-vdrive1 drive1 0 dc 0 ac 1
-
-* SECOND INTEGRATOR LOOP
-ibf2 ibf2 0 dc 0.475u
-x2 cm cm out2p out2n ibf2 vdd 0 mid2p mid2n mid2p mid2n forward2p forward2n biquad
-cload2p out2p 0 1p
-cload2n out2n 0 1p
-lbreak2p out2p forward2p 1t
-lbreak2n out2n forward2n 1t
-cinject2p forward2p drive2 1
-cinject2n forward2n drive2 1
-vdrive2 drive2 0 dc 0 ac 1
+* LOOP INJECTION
+* Each loop is opened at the 10k sense resistors from its wires to the CMFB gates, both wires
+* at once, with the other loop left closed. A current pair across a resistor is a voltage source
+* in series with it, and a current into the gate side is the current injection, so the loops
+* need no cut in the filter. The source lies between the resistor and the gate, so the voltage
+* returned to it is the gate's less the resistor's drop of 1 A. Reading the wire instead counts
+* 10k on both sides of the break, which above 1 MHz turns the capacitive divider into a false
+* loop gain of up to 0.5.
+ivoltage1p x1.midp x1.sense1p dc 0 ac 0
+ivoltage1n x1.midn x1.sense1n dc 0 ac 0
+icurrent1p 0 x1.sense1p dc 0 ac 0
+icurrent1n 0 x1.sense1n dc 0 ac 0
+ivoltage2p out1p x1.sense2p dc 0 ac 0
+ivoltage2n out1n x1.sense2n dc 0 ac 0
+icurrent2p 0 x1.sense2p dc 0 ac 0
+icurrent2n 0 x1.sense2n dc 0 ac 0
 
 * DC SERVOS
 * Each servo holds one section's common mode at its reference through its control diode, only below
@@ -39,42 +38,72 @@ rfilter error slow 1t
 cfilter slow 0 1
 gservo 0 control slow 0 1m
 .ends servo
-xservo1a mid1p mid1n x1.vcmf_mid x1.control1 servo
-xservo1b out1p out1n x1.vcmf x1.control2 servo
-xservo2a mid2p mid2n x2.vcmf_mid x2.control1 servo
-xservo2b out2p out2n x2.vcmf x2.control2 servo
+xservo1 x1.midp x1.midn x1.vcmf_mid x1.control1 servo
+xservo2 out1p out1n x1.vcmf x1.control2 servo
 
 * CLOSED FILTER
-* The filter itself, to compare its output common mode with the broken loops.
+* The filter without servos, whose common modes show how far the servos move the operating point.
 ibf0 ibf0 0 dc 0.475u
-x0 cm cm out0p out0n ibf0 vdd enb0 vdd 0 filter
-venb0 enb0 0 0
+x0 cm cm out0p out0n ibf0 vdd 0 vdd 0 filter
 cload0p out0p 0 1p
 cload0n out0n 0 1p
 
 .control
 op
 let cm_filter = (v(out0p) + v(out0n)) / 2
-let cm_loop1 = (v(out1p) + v(out1n)) / 2
-let cm_loop2 = (v(out2p) + v(out2n)) / 2
+let cm_servo = (v(out1p) + v(out1n)) / 2
+let cm_mid_filter = (v(x0.midp) + v(x0.midn)) / 2
+let cm_mid_servo = (v(x1.midp) + v(x1.midn)) / 2
 echo "cm_filter = $&cm_filter"
-echo "cm_loop1 = $&cm_loop1"
-echo "cm_loop2 = $&cm_loop2"
+echo "cm_servo = $&cm_servo"
+echo "cm_mid_filter = $&cm_mid_filter"
+echo "cm_mid_servo = $&cm_mid_servo"
 
-save mid1p mid1n forward1p forward1n out2p out2n forward2p forward2n
-ac dec 20 1 1e9
+save x1.midp x1.midn x1.sense1p x1.sense1n out1p out1n x1.sense2p x1.sense2n
 set wr_singlescale
 set wr_vecnames
 
+* FIRST INTEGRATOR LOOP
 * returned common mode over injected common mode, sign set for negative feedback
-let lg = -(v(mid1p) + v(mid1n)) / (v(forward1p) + v(forward1n))
-let lg_re = real(lg)
-let lg_im = imag(lg)
-wrdata cmfb_loop1.dat lg_re lg_im
+alter ivoltage1p ac = 1
+alter ivoltage1n ac = 1
+ac dec 20 1 1e9
+let gate = (v(x1.sense1p) + v(x1.sense1n)) / 2
+let route = real(gate[0] - (v(x1.midp)[0] + v(x1.midn)[0]) / 2)
+let tv = (route - gate) / gate
+alter ivoltage1p ac = 0
+alter ivoltage1n ac = 0
+alter icurrent1p ac = 1
+alter icurrent1n ac = 1
+ac dec 20 1 1e9
+let wire = (v(x1.midp) + v(x1.midn) - v(x1.sense1p) - v(x1.sense1n)) / 2 / ac1.route
+let ti = -wire / (1 + wire)
+let tv_re = real(ac1.tv)
+let tv_im = imag(ac1.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata cmfb_loop1.dat tv_re tv_im ti_re ti_im
+alter icurrent1p ac = 0
+alter icurrent1n ac = 0
 
-let lg = -(v(out2p) + v(out2n)) / (v(forward2p) + v(forward2n))
-let lg_re = real(lg)
-let lg_im = imag(lg)
-wrdata cmfb_loop2.dat lg_re lg_im
+* SECOND INTEGRATOR LOOP
+alter ivoltage2p ac = 1
+alter ivoltage2n ac = 1
+ac dec 20 1 1e9
+let gate = (v(x1.sense2p) + v(x1.sense2n)) / 2
+let route = real(gate[0] - (v(out1p)[0] + v(out1n)[0]) / 2)
+let tv = (route - gate) / gate
+alter ivoltage2p ac = 0
+alter ivoltage2n ac = 0
+alter icurrent2p ac = 1
+alter icurrent2n ac = 1
+ac dec 20 1 1e9
+let wire = (v(out1p) + v(out1n) - v(x1.sense2p) - v(x1.sense2n)) / 2 / ac3.route
+let ti = -wire / (1 + wire)
+let tv_re = real(ac3.tv)
+let tv_im = imag(ac3.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata cmfb_loop2.dat tv_re tv_im ti_re ti_im
 .endc
 .end

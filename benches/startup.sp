@@ -12,7 +12,7 @@ xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 save xch.xbias.ref xch.ibc xch.ibf
 save xch.xcore.gpa xch.xcore.gna xch.xcore.gpb xch.xcore.gnb xch.xcore.ga xch.xcore.gb
 save xch.xcore.xa xch.xcore.xb xch.xcore.s xch.xcore.vctl xch.xcore.gcm xch.op xch.on outp outn
-save xch.xfilt.midp xch.xfilt.midn xch.xfilt.xbiquad.vcmf xch.xfilt.xbiquad.vcmf_mid
+save xch.xfilt.midp xch.xfilt.midn xch.xfilt.vcmf xch.xfilt.vcmf_mid
 * A run that never settles reads the record's length, so the record outlasts the 300 us limit.
 tran 100n 500u
 linearize
@@ -39,8 +39,8 @@ let gcm = v(xch.xcore.gcm)
 let core_cm = (v(xch.op) + v(xch.on)) / 2
 
 * filter common mode against its reference
-let mid_cm_error = (v(xch.xfilt.midp) + v(xch.xfilt.midn)) / 2 - v(xch.xfilt.xbiquad.vcmf_mid)
-let out_cm_error = (v(outp) + v(outn)) / 2 - v(xch.xfilt.xbiquad.vcmf)
+let mid_cm_error = (v(xch.xfilt.midp) + v(xch.xfilt.midn)) / 2 - v(xch.xfilt.vcmf_mid)
+let out_cm_error = (v(outp) + v(outn)) / 2 - v(xch.xfilt.vcmf)
 
 set wr_singlescale
 set wr_vecnames

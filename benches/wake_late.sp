@@ -23,7 +23,7 @@ xmirror_out ibias mirror_gate vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=4 l=4 
 save xch.xbias.ref xch.ibc xch.ibf
 save xch.xcore.gpa xch.xcore.gna xch.xcore.gpb xch.xcore.gnb xch.xcore.ga xch.xcore.gb
 save xch.xcore.xa xch.xcore.xb xch.xcore.s xch.xcore.vctl xch.xcore.gcm xch.op xch.on outp outn
-save xch.xfilt.midp xch.xfilt.midn xch.xfilt.xbiquad.vcmf xch.xfilt.xbiquad.vcmf_mid
+save xch.xfilt.midp xch.xfilt.midn xch.xfilt.vcmf xch.xfilt.vcmf_mid
 * The record starts 10 us before en rises and runs 500 us after it, so a wake-up that never
 * settles reads 500 us.
 tran 100n 1.5m 0.99m 1u
@@ -49,8 +49,8 @@ let gcm = v(xch.xcore.gcm)
 let core_cm = (v(xch.op) + v(xch.on)) / 2
 
 * filter common mode against its reference
-let mid_cm_error = (v(xch.xfilt.midp) + v(xch.xfilt.midn)) / 2 - v(xch.xfilt.xbiquad.vcmf_mid)
-let out_cm_error = (v(outp) + v(outn)) / 2 - v(xch.xfilt.xbiquad.vcmf)
+let mid_cm_error = (v(xch.xfilt.midp) + v(xch.xfilt.midn)) / 2 - v(xch.xfilt.vcmf_mid)
+let out_cm_error = (v(outp) + v(outn)) / 2 - v(xch.xfilt.vcmf)
 
 set wr_singlescale
 set wr_vecnames

@@ -126,7 +126,7 @@ def make_servo_loop(directory):
 
 
 def make_cmfb_loop(directory):
-    return make_loops(directory, CMFB, [loop_gain(1000, 100, 2e5), loop_gain(1000, 100, 1e6)])
+    return make_double_injection(directory, [loop_gain(1000, 100, 2e5), loop_gain(1000, 100, 1e6)], files=CMFB)
 
 
 def make_core_thd(directory, periods=10.0, start=0.0):
@@ -224,7 +224,7 @@ def make_headroom(directory, worst="m1"):
     return ["headroom.dat"]
 
 
-SINK = "m.xch.xfilt.xbiquad.xsink1p.msky130_fd_pr__nfet_01v8"
+SINK = "m.xch.xfilt.xsink1p.msky130_fd_pr__nfet_01v8"
 SQUARER = "m.xch.xcore.xhalfa.xmsqp_1.msky130_fd_pr__nfet_01v8"
 SUMNET_BODY = "r.xch.xsum.xrsxp.rbody"
 XHIGH_BODY = "rnoise_gm1"
@@ -397,7 +397,7 @@ def test_cmfb_loop(tmp_path, order):
     loops = [(1000, 100, 2e5), (1000, 100, 1e6)]
     if order == "2_worse":
         loops.reverse()
-    make_loops(tmp_path, CMFB, [loop_gain(*loop) for loop in loops])
+    make_double_injection(tmp_path, [loop_gain(*loop) for loop in loops], files=CMFB)
     figures = passes("cmfb_loop", tmp_path)
     worst = loops.index(min(loops, key=lambda loop: 180 - loop_answer(*loop)[1]))
     unity, lag = loop_answer(*loops[worst])
@@ -412,7 +412,7 @@ def test_cmfb_positive_feedback(tmp_path, negated):
     loops = [(1000, 100, 2e5), (1000, 100, 1e6)]
     responses = [loop_gain(*loop) for loop in loops]
     responses[negated] = loop_gain(-loops[negated][0], *loops[negated][1:])
-    make_loops(tmp_path, CMFB, responses)
+    make_double_injection(tmp_path, responses, files=CMFB)
     figures = passes("cmfb_loop", tmp_path)
     unity, lag = loop_answer(*loops[negated])
     assert figures[f"pm{negated + 1}"] == pytest.approx(-lag, abs=0.1)
@@ -439,8 +439,28 @@ def test_mirror_loop_missing_current_injection(tmp_path):
 
 
 def test_loop_below_unity_at_low_frequency(tmp_path):
-    make_loops(tmp_path, CMFB, [loop_gain(0.5, 100, 1e6), loop_gain(1000, 100, 1e6)])
+    make_double_injection(tmp_path, [loop_gain(0.5, 100, 1e6), loop_gain(1000, 100, 1e6)], files=CMFB)
     fails("cmfb_loop", tmp_path, message="lowest frequency")
+
+
+def test_cmfb_loop_broken_loop_format_fails(tmp_path):
+    make_loops(tmp_path, CMFB, [loop_gain(1000, 100, 2e5), loop_gain(1000, 100, 1e6)])
+    fails("cmfb_loop", tmp_path, message="no column tv_re")
+
+
+def test_cmfb_loop_missing_current_injection(tmp_path):
+    make_cmfb_loop(tmp_path)
+    table = np.genfromtxt(tmp_path / CMFB[1], names=True)
+    write(tmp_path / CMFB[1], {name: table[name] for name in ("frequency", "tv_re", "tv_im")})
+    fails("cmfb_loop", tmp_path, message="no column ti_re")
+
+
+def test_cmfb_loop_garbled_row(tmp_path):
+    make_cmfb_loop(tmp_path)
+    lines = (tmp_path / CMFB[0]).read_text().splitlines()
+    lines[5] = lines[5].replace(lines[5].split()[2], "nan(ind)", 1)
+    (tmp_path / CMFB[0]).write_text("\n".join(lines) + "\n")
+    fails("cmfb_loop", tmp_path, message=f"{CMFB[0]}:6")
 
 
 def test_loop_without_crossing(tmp_path):

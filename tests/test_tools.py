@@ -1,10 +1,12 @@
 import pathlib
+import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
+import figures  # noqa: E402
 import headroom_deck  # noqa: E402
 import loop_route  # noqa: E402
 import pytest  # noqa: E402
@@ -418,6 +420,47 @@ def test_headroom_deck_watches_the_saturation_at_x_and_the_filter_pairs():
     assert len(set(names)) == len(names)
 
 
+# NOISE GROUPS OF THE FILTER
+FILTER_GROUPS = {
+    "tails": [f"xgm{stage}.xtail_{side}" for stage in "123" for side in "pn"],
+    "input_pairs": [f"xgm{stage}.xinput_{side}" for stage in "123" for side in "pn"],
+    "filter_sinks": [f"x{name}{side}" for name in ("sink1", "casc1", "trim1", "casctrim1", "sink2", "trim2")
+                     for side in "pn"],
+    "cmfb": [f"xcmfb{number}.x{name}" for number in "12" for name in
+             ("tail_a", "tail_b", "sense_a", "ref_a", "sense_b", "ref_b", "diode_control", "diode_spill")],
+    "filter_rest": ["xdiode", "xcopy_cm", "xcopy_sink", "xcasc_ref", "xsink_ref", "xpark", "xclamp_p", "xclamp_n"],
+}
+
+
+def filter_transistors(cells, cell="filter", prefix=""):
+    """Instance paths and kinds of every MOS within the filter."""
+    found = {}
+    for name, child in cells[cell].items():
+        if child in cells:
+            found.update(filter_transistors(cells, child, f"{prefix}{name}."))
+        elif child.startswith("sky130_fd_pr__") and child.endswith("fet_01v8"):
+            found[prefix + name] = child
+    return found
+
+
+def test_noise_groups_hold_every_filter_transistor():
+    transistors = filter_transistors(headroom_deck.instances(ROOT / "circuits"))
+    assert sorted(transistors) == sorted(path for paths in FILTER_GROUPS.values() for path in paths)
+    for group, paths in FILTER_GROUPS.items():
+        for path in paths:
+            device = f"m.xch.xfilt.{path}.m{transistors[path]}"
+            assert figures.group_of(device) == group, device
+            assert figures.group_of(device + ".1overf") == group
+
+
+def test_noise_groups_of_other_devices():
+    assert figures.group_of("r.xch.xfilt.xres_cm_high.rbody") == "filter_rest"
+    assert figures.group_of("rnoise_sense2n") == "xhigh_resistors"
+    assert figures.group_of("m.xch.xcore.xhalfa.xmsqp_1.msky130_fd_pr__nfet_01v8") == "core"
+    assert figures.group_of("m.xch.xbias.xmref.msky130_fd_pr__pfet_01v8") == "bias"
+    assert figures.group_of("m.xmirror_in.msky130_fd_pr__pfet_01v8") == "bench"
+
+
 CIRCUIT = """\
 .subckt channel a b
 xcore a b core
@@ -439,6 +482,48 @@ def test_headroom_paths_resolve(tmp_path):
         headroom_deck.resolve(cells, "xcore.xm2", "nfet")
     with pytest.raises(ValueError, match="res_high_po, not a nfet"):
         headroom_deck.resolve(cells, "xcore.xr1", "nfet")
+
+
+# NETS READ INSIDE THE FILTER
+FILTER_LABELS = {"inp", "inn", "outp", "outn", "ibf", "en", "enb", "vdd", "vss", "midp", "midn", "sense1p", "sense1n",
+                 "sense2p", "sense2n", "vcmf", "vcmf_mid", "control1", "control2"}
+
+
+def deck_text(path):
+    """A deck with the files that it includes from benches/ written out in place."""
+    lines = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include":
+            included = (path.parent / fields[1]).resolve()
+            if included.parent == ROOT / "benches":
+                lines += deck_text(included).splitlines()
+                continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def onadem_decks():
+    config = tomllib.loads((ROOT / "signoff" / "onadem.toml").read_text())
+    return [bench["deck"] for bench in config["bench"] if "deck" in bench]
+
+
+@pytest.mark.parametrize("deck", onadem_decks())
+def test_onadem_benches_read_only_labelled_filter_nets(deck):
+    text = deck_text(ROOT / deck)
+    rows = [line.split() for line in text.splitlines()]
+    instances = ["xch.xfilt"] + [fields[0] for fields in rows
+                                 if len(fields) > 2 and fields[0].lower().startswith("x") and fields[-1] == "filter"]
+    for instance in instances:
+        for path in re.findall(rf"(?<![\w.@]){re.escape(instance)}\.([\w.]+)", text):
+            assert path in FILTER_LABELS, f"{deck} reads {instance}.{path}"
+
+
+def test_filter_labels_found_in_a_deck(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nx1 a b c d e f g h i filter\nsave x1.vcmf x1.xgm1.source_p\n")
+    text = deck_text(deck)
+    assert re.findall(r"(?<![\w.@])x1\.([\w.]+)", text) == ["vcmf", "xgm1.source_p"]
 
 
 @pytest.mark.parametrize("bench", ["startup", "wake_held", "wake_late"])

@@ -308,7 +308,7 @@ def servo_loop(directory, args):
 
 
 def cmfb_loop(directory, args):
-    loops(directory, ["cmfb_loop1.dat", "cmfb_loop2.dat"], ["pm1", "pm2"], "khz", 1e3)
+    loops(directory, ["cmfb_loop1.dat", "cmfb_loop2.dat"], ["pm1", "pm2"], "khz", 1e3, read_double_injection)
 
 
 def read_windows(path):
@@ -440,15 +440,15 @@ def band_power(path, frequency, density, low, high):
 
 
 # Noise groups, first match wins. A device is named by its noise1 vector after the onoise
-# prefix, for example m.xch.xfilt.xbiquad.xgm1.xtail_p.msky130_fd_pr__pfet_01v8.
+# prefix, for example m.xch.xfilt.xgm1.xtail_p.msky130_fd_pr__pfet_01v8.
 FILTER = r"(\w\.)?xch\.xfilt\."
 NOISE_GROUPS = (
     ("sumnet", r"(\w\.)?xch\.xsum\."),
     ("core", r"(\w\.)?xch\.xcore\."),
-    ("tails", FILTER + r"xbiquad\.xgm\d\.xtail_[pn]\."),
-    ("input_pairs", FILTER + r"xbiquad\.xgm\d\.xinput_[pn]\."),
-    ("filter_sinks", FILTER + r"xbiquad\.x(sink|casc|trim|casctrim)\d[pn]\."),
-    ("cmfb", FILTER + r"xbiquad\.xcmfb\d\."),
+    ("tails", FILTER + r"xgm\d\.xtail_[pn]\."),
+    ("input_pairs", FILTER + r"xgm\d\.xinput_[pn]\."),
+    ("filter_sinks", FILTER + r"x(sink|casc|trim|casctrim)\d[pn]\."),
+    ("cmfb", FILTER + r"xcmfb\d\."),
     ("xhigh_resistors", r"rnoise_"),
     ("filter_rest", FILTER),
     ("bias", r"(\w\.)?xch\.xbias\."),

@@ -30,21 +30,21 @@ DEVICES += [
 ]
 for stage in ("xgm1", "xgm2", "xgm3"):
     for side in ("p", "n"):
-        DEVICES.append((f"{stage[1:]}_tail_{side}", f"xfilt.xbiquad.{stage}.xtail_{side}", "pfet"))
+        DEVICES.append((f"{stage[1:]}_tail_{side}", f"xfilt.{stage}.xtail_{side}", "pfet"))
 for stage in ("xgm1", "xgm2", "xgm3"):
     for side in ("p", "n"):
-        DEVICES.append((f"{stage[1:]}_input_{side}", f"xfilt.xbiquad.{stage}.xinput_{side}", "pfet"))
+        DEVICES.append((f"{stage[1:]}_input_{side}", f"xfilt.{stage}.xinput_{side}", "pfet"))
 for number in ("1", "2"):
     for side in ("a", "b"):
-        DEVICES.append((f"cmfb{number}_tail_{side}", f"xfilt.xbiquad.xcmfb{number}.xtail_{side}", "pfet"))
-        DEVICES.append((f"cmfb{number}_sense_{side}", f"xfilt.xbiquad.xcmfb{number}.xsense_{side}", "pfet"))
-        DEVICES.append((f"cmfb{number}_ref_{side}", f"xfilt.xbiquad.xcmfb{number}.xref_{side}", "pfet"))
+        DEVICES.append((f"cmfb{number}_tail_{side}", f"xfilt.xcmfb{number}.xtail_{side}", "pfet"))
+        DEVICES.append((f"cmfb{number}_sense_{side}", f"xfilt.xcmfb{number}.xsense_{side}", "pfet"))
+        DEVICES.append((f"cmfb{number}_ref_{side}", f"xfilt.xcmfb{number}.xref_{side}", "pfet"))
 for name in ("sink1p", "sink1n", "casc1p", "casc1n", "sink2p", "sink2n",
              "trim1p", "trim1n", "casctrim1p", "casctrim1n", "trim2p", "trim2n"):
-    DEVICES.append((f"filter_{name}", f"xfilt.xbiquad.x{name}", "nfet"))
+    DEVICES.append((f"filter_{name}", f"xfilt.x{name}", "nfet"))
 DEVICES += [
-    ("filter_vcmf_src", "xfilt.xbiquad.xcopy_cm", "pfet"),
-    ("filter_casc_src", "xfilt.xbiquad.xcopy_sink", "pfet"),
+    ("filter_vcmf_src", "xfilt.xcopy_cm", "pfet"),
+    ("filter_casc_src", "xfilt.xcopy_sink", "pfet"),
 ]
 
 
