@@ -233,6 +233,12 @@ Each failure below was met while the channel was brought up, the core drawn and 
 
 ## Bias copy bench with a stale filter load
 
-- Seen in benches/bias_copies.sp: the filter line was loaded by the biquad's old 96/8 diode after the filter grew it to 144/12 for flicker noise.
+- Seen in benches/bias_copies.sp: the filter line was loaded by the filter's old 96/8 diode after the filter grew it to 144/12 for flicker noise.
 - Cause: the bench copies the diode's size from circuits/filter.spice by hand.
 - Fix: the bench's load is the 144/12 diode, and signoff/bias.toml still ends SIGNOFF PASS with a copy error of at most 1.69 %.
+
+## CMFB loop gain of 0.5 above 1 MHz from the sense-resistor break
+
+- Seen in the first cmfb_loop run at tt with the double injection across the 10k sense resistors: above 1 MHz, where every path is capacitive, the loop gain rose to 0.49 at 1 GHz near -170 degrees.
+- Cause: a current pair across a resistor is a voltage source in series with it. The voltage ratio took the wire as the returned voltage, which puts the resistor on the gate side of the source, while the current ratio, injected at the gate, has it on the wire side. The two ratios then describe two different breaks. With the mirror loop's 50 Ohm this is invisible, but 10k is larger than the sense gate's impedance at 1 GHz.
+- Fix: the returned voltage is the gate's less the resistor's drop of the 1 A pair, taken at 1 Hz, so both ratios put the resistor on the wire side. The loop gain now stays below 2e-3 from 1 MHz to 1 GHz, and the margins at 15.7 kHz did not move (pm1 73.35 and pm2 76.73 degrees at tt, runs/flat_filter.log).
