@@ -7,7 +7,7 @@ ibias vdd ibias dc 0 pwl(0 0 30u 0 31u 1u)
 xch xp xn yp yn outp outn ibias vdd vdd 0 channel
 
 .control
-* Inside mult_core and bias only nets labelled in their top cells are read, since an extraction
+* Inside mult_core, bias and filter only nets labelled in their top cells are read, since an extraction
 * renumbers devices and keeps no other net.
 save xch.xbias.ref xch.ibc xch.ibf
 save xch.xcore.gpa xch.xcore.gna xch.xcore.gpb xch.xcore.gnb xch.xcore.ga xch.xcore.gb

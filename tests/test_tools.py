@@ -489,15 +489,15 @@ FILTER_LABELS = {"inp", "inn", "outp", "outn", "ibf", "en", "enb", "vdd", "vss",
                  "sense2p", "sense2n", "vcmf", "vcmf_mid", "control1", "control2"}
 
 
-def deck_text(path):
-    """A deck with the files that it includes from benches/ written out in place."""
+def deck_text(path, home=ROOT / "benches"):
+    """A deck with the files that it includes from its own folder written out in place."""
     lines = []
     for line in path.read_text().splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include":
             included = (path.parent / fields[1]).resolve()
-            if included.parent == ROOT / "benches":
-                lines += deck_text(included).splitlines()
+            if included.parent == home.resolve():
+                lines += deck_text(included, home).splitlines()
                 continue
         lines.append(line)
     return "\n".join(lines) + "\n"
@@ -515,20 +515,22 @@ def test_onadem_benches_read_only_labelled_filter_nets(deck):
     instances = ["xch.xfilt"] + [fields[0] for fields in rows
                                  if len(fields) > 2 and fields[0].lower().startswith("x") and fields[-1] == "filter"]
     for instance in instances:
-        for path in re.findall(rf"(?<![\w.@]){re.escape(instance)}\.([\w.]+)", text):
+        for path in re.findall(rf"(?<!\w){re.escape(instance)}\.([\w.]+)", text):
             assert path in FILTER_LABELS, f"{deck} reads {instance}.{path}"
 
 
-def test_filter_labels_found_in_a_deck(tmp_path):
+def test_filter_nets_found_through_an_include(tmp_path):
+    (tmp_path / "part.spice").write_text(".include ../circuits/filter.spice\nsave x1.xgm1.source_p\n")
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\nx1 a b c d e f g h i filter\nsave x1.vcmf x1.xgm1.source_p\n")
-    text = deck_text(deck)
-    assert re.findall(r"(?<![\w.@])x1\.([\w.]+)", text) == ["vcmf", "xgm1.source_p"]
+    deck.write_text("title\n.include part.spice\nx1 a b c d e f g h i filter\nsave x1.vcmf @m.x1.xpark[id]\n")
+    text = deck_text(deck, tmp_path)
+    assert ".include ../circuits/filter.spice" in text
+    assert re.findall(r"(?<!\w)x1\.([\w.]+)", text) == ["xgm1.source_p", "vcmf", "xpark"]
 
 
 @pytest.mark.parametrize("bench", ["startup", "wake_held", "wake_late"])
 def test_startup_windows_cover_the_bench(bench):
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    deck = deck_text(ROOT / "benches" / f"{bench}.sp")
     columns = next(line.split()[2:] for line in deck.splitlines() if line.startswith("wrdata startup.dat"))
     windows = [line.split()[0] for line in (ROOT / "benches" / "startup.windows").read_text().splitlines()
                if line.split("#")[0].strip()]
@@ -538,7 +540,7 @@ def test_startup_windows_cover_the_bench(bench):
 
 @pytest.mark.parametrize("bench", ["powerdown", "wake_held", "wake_late"])
 def test_power_down_decks_feed_ibias_from_a_mirror(bench):
-    lines = [line.split() for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()[1:]]
+    lines = [line.split() for line in deck_text(ROOT / "benches" / f"{bench}.sp").splitlines()[1:]]
     sources = [fields for fields in lines if fields and fields[0].lower().startswith("i")]
     assert sources and not any("ibias" in fields[1:3] for fields in sources)
     assert any(fields[0] == "xmirror_out" for fields in lines if fields)
