@@ -6,7 +6,7 @@ vcm cm 0 0.25
 
 * FILTER UNDER TEST
 ibf1 ibf1 0 dc 0.475u
-x1 cm cm out1p out1n ibf1 vdd 0 vdd 0 filter
+x1 cm cm out1p out1n ibf1 vdd 0 vdd 0 filter ; en high, enb low
 cload1p out1p 0 1p
 cload1n out1n 0 1p
 
@@ -15,9 +15,9 @@ cload1n out1n 0 1p
 * at once, with the other loop left closed. A current pair across a resistor is a voltage source
 * in series with it, and a current into the gate side is the current injection, so the loops
 * need no cut in the filter. The source lies between the resistor and the gate, so the voltage
-* returned to it is the gate's less the resistor's drop of 1 A. Reading the wire instead counts
-* 10k on both sides of the break, which above 1 MHz turns the capacitive divider into a false
-* loop gain of up to 0.5.
+* returned to it is the gate's less the resistor's drop of 1 A. Reading the wire instead would put
+* the resistor on opposite sides of the break in the two ratios, and above 1 MHz the capacitive
+* divider would then read as a false loop gain of up to 0.5.
 ivoltage1p x1.midp x1.sense1p dc 0 ac 0
 ivoltage1n x1.midn x1.sense1n dc 0 ac 0
 icurrent1p 0 x1.sense1p dc 0 ac 0
@@ -44,7 +44,7 @@ xservo2 out1p out1n x1.vcmf x1.control2 servo
 * CLOSED FILTER
 * The filter without servos, whose common modes show how far the servos move the operating point.
 ibf0 ibf0 0 dc 0.475u
-x0 cm cm out0p out0n ibf0 vdd 0 vdd 0 filter
+x0 cm cm out0p out0n ibf0 vdd 0 vdd 0 filter ; en high, enb low
 cload0p out0p 0 1p
 cload0n out0n 0 1p
 

@@ -511,7 +511,7 @@ def onadem_decks():
 @pytest.mark.parametrize("deck", onadem_decks())
 def test_onadem_benches_read_only_labelled_filter_nets(deck):
     text = deck_text(ROOT / deck)
-    rows = [line.split() for line in text.splitlines()]
+    rows = [line.partition(";")[0].split() for line in text.splitlines()]
     instances = ["xch.xfilt"] + [fields[0] for fields in rows
                                  if len(fields) > 2 and fields[0].lower().startswith("x") and fields[-1] == "filter"]
     for instance in instances:
