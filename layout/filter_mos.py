@@ -25,9 +25,10 @@ COLUMN = 280
 TRUNK = 600
 SUPPLY_TRUNK = 2000
 TRUNK_PITCH = 1300
-FLOOR = 1500        # lowest track above y = 0
+FLOOR = 1500        # lowest implant above y = 0
 SHIFT = 3000        # the upper row of a pair, so that its columns pass between those of the lower row
 SUPPLIES = ("vss", "vdd")
+SUPPLY_SPREAD = 40000  # more supply trunks each side of the middle, within the narrowest rows
 
 # STUBS
 # Trunks stand from the middle outwards, each p net to the left and its n net to the right.
@@ -36,6 +37,7 @@ PAIRS = [("inp", "inn"), ("midp", "midn"), ("outp", "outn"), ("sense1p", "sense1
          ("low1p", "low1n"), ("lowtrim1p", "lowtrim1n"), ("cmfb1_tail_a", "cmfb1_tail_b"),
          ("cmfb2_tail_a", "cmfb2_tail_b"), ("cmfb1_spill", "cmfb2_spill"), ("control1", "control2"),
          ("vcmf_mid", "vcmf"), ("ncasc", "nbias"), ("ibf", "xref"), ("en", "enb"), ("vss", "vdd")]
+ORDER = [net for pair in PAIRS for net in pair]  # tracks, pairs side by side
 LEAVING = {"inp", "inn", "outp", "outn", "ibf", "en", "enb", "vdd", "vss", "midp", "midn", "sense1p", "sense1n",
            "sense2p", "sense2n", "vcmf_mid", "vcmf", "control1", "control2", "ncasc", "nbias",
            "gm1_source_p", "gm1_source_n", "gm2_source_p", "gm2_source_n", "gm3_source_p", "gm3_source_n"}
@@ -53,23 +55,22 @@ CASCODE_ROWS = [["PMPMQ", "XBX", "RONON"], ["NONOR", "XBX", "QMPMP"]]
 SINKS = {"p": "outp", "n": "outn", "P": "low1p", "N": "low1n", "X": "xref"}
 SINK_ROWS = [["p.n", ".X.", "P.N.P.N"], ["n.p", ".X.", "N.P.N.P"]]
 
-# trims and CMFB diodes, a unit of each device in each row
+# trims and CMFB diodes, a unit of each device in each row, all four of each loop about one centroid
 TRIMS = {"P": "lowtrim1p", "N": "lowtrim1n", "C": "control1", "S": "cmfb1_spill",
          "p": "outp", "n": "outn", "c": "control2", "s": "cmfb2_spill"}
 TRIM_GATES = {"lowtrim1p": "control1", "lowtrim1n": "control1", "control1": "control1",
               "cmfb1_spill": "cmfb1_spill", "outp": "control2", "outn": "control2", "control2": "control2",
               "cmfb2_spill": "cmfb2_spill"}
-TRIM_ROWS = [".P.C.N.S.p.c.n.s.", ".N.C.P.S.n.c.p.s."]
+TRIM_ROWS = [".P.C.S.N.p.c.s.n.", ".N.S.C.P.n.s.c.p."]
 
-# transconductor tails under ibf
+# transconductor tails under ibf, the first CMFB's tails at the ends swapped between the rows
 TAILS = {"A": "gm1_source_p", "B": "gm1_source_n", "C": "gm2_source_p", "D": "gm2_source_n",
-         "E": "gm3_source_p", "F": "gm3_source_n"}
-TAIL_ROWS = [".A.B.C.D.E.F.", ".F.E.D.C.B.A."]
+         "E": "gm3_source_p", "F": "gm3_source_n", "a": "cmfb1_tail_a", "b": "cmfb1_tail_b"}
+TAIL_ROWS = ["a.A.B.C.D.E.F.b", "b.F.E.D.C.B.A.a"]
 
-# bias diode (D) and its copies under ibf, the CMFB tails at the ends
-BIAS = {"D": "ibf", "M": "vcmf_mid", "C": "ncasc", "a": "cmfb1_tail_a", "b": "cmfb1_tail_b",
-        "c": "cmfb2_tail_a", "d": "cmfb2_tail_b"}
-BIAS_ROWS = [".a.D.M.D.C.D.b.", ".c.D.C.D.M.D.d."]
+# bias diode (D) and its copies under ibf, the second CMFB's tails at the ends
+BIAS = {"D": "ibf", "M": "vcmf_mid", "C": "ncasc", "a": "cmfb2_tail_a", "b": "cmfb2_tail_b"}
+BIAS_ROWS = ["a.D.M.D.C.D.b", "b.D.C.D.M.D.a"]
 
 # input pairs, ABBA in three wells: a half of A, both halves of B, a half of A
 TRANSCONDUCTORS = [  # source, drain, gate of input_p, then of input_n
@@ -192,9 +193,10 @@ class Plan:
         self.y += ROW_GAP
         nets_below = list(dict.fromkeys(d[0] for d in below))
         nets_above = list(dict.fromkeys(d[0] for d in self.expected(upper)))
-        order = [net for net in nets_below if net not in nets_above]
-        order += [net for net in nets_below if net in nets_above]
-        order += [net for net in nets_above if net not in nets_below]
+        ranked = sorted(set(nets_below + nets_above), key=ORDER.index)
+        order = [net for net in ranked if net not in nets_above]
+        order += [net for net in ranked if net in nets_above and net in nets_below]
+        order += [net for net in ranked if net not in nets_below]
         channel = Channel(order, self.y)
         self.y = channel.top + ROW_GAP
         above = self.row(upper, False, shift) if upper else []
@@ -239,9 +241,8 @@ class Plan:
             x += TRUNK_PITCH
         missing = needed - {net for net, _ in slots}
         assert not missing, missing
-        left = min(min(xs) for channel in self.channels for xs in channel.reach.values())
-        right = max(max(xs) for channel in self.channels for xs in channel.reach.values())
-        slots += [("vss", left - 3000), ("vdd", left - 6000), ("vss", right + 3000), ("vdd", right + 6000)]
+        slots += [("vss", -SUPPLY_SPREAD), ("vdd", -SUPPLY_SPREAD - 4000),
+                  ("vss", SUPPLY_SPREAD), ("vdd", SUPPLY_SPREAD + 4000)]
         stubs = []
         for net, at in slots:
             ys = [channel.y[net] for channel in self.channels if net in channel.y]
