@@ -5,7 +5,7 @@ from devices import GRID, MET3, MET4, NWELL, VIA3, centre, column, cut_array, mo
 # SIZES (um)
 # A finger's width and length. Matched devices are split over two rows whose orders mirror each
 # other, so that each pair shares one centroid over both rows.
-TAIL = (12, 12)        # every PMOS of 12 um: tails, bias diode and copies, CMFB tails, tall enough for one tap
+TAIL = (12, 12)        # every PMOS of 12 um: tails, bias diode and copies, CMFB tails, within LU.3 reach of one tap
 SINK = (9.6, 12)       # sinks, a sixth of xsink1p and half of xsink2p in each finger
 TRIM = (6, 12)         # trims and CMFB diodes, two fingers of each device in each row
 CASCODE = (6.4, 8)     # half the 12.8/8 unit
@@ -73,12 +73,14 @@ BIAS = {"D": "ibf", "M": "vcmf_mid", "C": "ncasc", "a": "cmfb2_tail_a", "b": "cm
 BIAS_ROWS = ["a.D.M.D.C.D.b", "b.D.C.D.M.D.a"]
 
 # input pairs, ABBA in three wells: a half of A, both halves of B, a half of A
-TRANSCONDUCTORS = [  # source, drain, gate of input_p, then of input_n
+# gm2 has its n side outside, so that midp and midn each drain one split pair.
+TRANSCONDUCTORS = [  # source, drain, gate of the outer device, then of the inner one
     ("gm1", ("gm1_source_p", "midn", "inp"), ("gm1_source_n", "midp", "inn")),
-    ("gm2", ("gm2_source_p", "midn", "outn"), ("gm2_source_n", "midp", "outp")),
+    ("gm2", ("gm2_source_n", "midp", "outp"), ("gm2_source_p", "midn", "outn")),
     ("gm3", ("gm3_source_p", "outn", "midp"), ("gm3_source_n", "outp", "midn")),
 ]
 HALF = "SDSDSDS"
+WHOLE = HALF + HALF[1:]
 
 # CMFB pairs, sense (S) about reference (R) in the well of each tail
 AMPLIFIERS = [("cmfb1", "sense1p", "sense1n", "vcmf_mid", "control1"),
@@ -136,8 +138,8 @@ class Plan:
         return self.island(name, kind, size, [rail, rail], [rail], rail)
 
     def row(self, islands, flip, shift):
-        """Islands left to right about x = shift, their bounding boxes from self.y up. Returns the
-        drops (net, x, terminals) and the wells."""
+        """Islands left to right about x = shift, their bounding boxes from self.y up, one well over
+        each run of pfet islands on one net. Returns the drops (net, x, terminals)."""
         turn = db.Trans(0, flip, 0, 0)
         boxes = [item[0].bbox().transformed(turn) for item, _ in islands]
         gaps = []
@@ -174,14 +176,12 @@ class Plan:
                 drops.append([nets["bulk"], centre(last), [placed["bulk"]]])
         self.y = y + max(box.top for box in boxes)
 
-        # one well for each run of islands on one net
         merged = []
         for net, box in wells:
             if merged and merged[-1][0] == net:
                 merged[-1][1] += box
             else:
                 merged.append([net, db.Box(box)])
-
         for _, box in merged:
             rect(self.cell, NWELL, box.left, box.bottom, box.right, box.top)
         return drops
@@ -219,22 +219,22 @@ class Plan:
 
     @staticmethod
     def check(channel):
-        """Columns of two nets must not touch in met2."""
-        reach = COLUMN + 140 + 2 * 185
+        """Columns of two nets must not touch in met2, counting their via ends."""
+        margin = COLUMN + 140 + 2 * 185
         for i, (net, x, low, high) in enumerate(channel.columns):
             for other, other_x, other_low, other_high in channel.columns[i + 1:]:
-                if net != other and abs(x - other_x) < COLUMN + 140 and low < other_high + reach and other_low < high + reach:
+                near = abs(x - other_x) < COLUMN + 140
+                if net != other and near and low < other_high + margin and other_low < high + margin:
                     raise ValueError(f"columns of {net} and {other} meet at x = {x}")
 
     def trunks(self):
         """Met4 trunks for every net in two channels or leaving the part, mirrored pairs from the
-        middle, the supplies also at both ends of the rows. Returns the stubs."""
+        middle, and two more of each supply further out. Returns the stubs."""
         needed = {net for channel in self.channels for net in channel.y}
         needed = {net for net in needed if net in LEAVING or sum(net in c.y for c in self.channels) > 1}
         slots, x = [], TRUNK_PITCH // 2
         for left, right in PAIRS:
-            for net, side in ((left, -1), (right, 1)):
-                assert net in needed, net
+            assert left in needed and right in needed, (left, right)
             wide = left in SUPPLIES
             step = (SUPPLY_TRUNK + TRUNK) // 2 + TRUNK_PITCH - TRUNK if wide else 0
             slots += [(left, -(x + step)), (right, x + step)]
@@ -304,10 +304,9 @@ def draw(layout, top):
 
     # INPUT PAIRS AND CMFB PAIRS
     pairs = []
-    for name, p_side, n_side in TRANSCONDUCTORS:
-        for half, (source, drain, gate) in (("a", p_side), ("b", n_side), ("c", p_side)):
-            text = HALF if half != "b" else HALF + HALF[1:]
-            strips = spell(text.replace("S", ".").replace("D", "d"), {"d": drain}, source)
+    for name, outer, inner in TRANSCONDUCTORS:
+        for half, (source, drain, gate), text in (("a", outer, HALF), ("b", inner, WHOLE), ("c", outer, HALF)):
+            strips = spell(text, {"D": drain, "S": source}, None)
             pairs.append(plan.island(f"{name}_pair_{half}", "pfet", PAIR, strips, [gate], source, dummies=True))
     for name, sense_p, sense_n, reference, control in AMPLIFIERS:
         for side, sense in (("a", sense_p), ("b", sense_n)):
