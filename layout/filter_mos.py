@@ -234,10 +234,11 @@ class Plan:
         needed = {net for net in needed if net in LEAVING or sum(net in c.y for c in self.channels) > 1}
         slots, x = [], TRUNK_PITCH // 2
         for left, right in PAIRS:
-            assert left in needed and right in needed, (left, right)
+            if left not in needed and right not in needed:
+                continue
             wide = left in SUPPLIES
             step = (SUPPLY_TRUNK + TRUNK) // 2 + TRUNK_PITCH - TRUNK if wide else 0
-            slots += [(left, -(x + step)), (right, x + step)]
+            slots += [(net, at) for net, at in ((left, -(x + step)), (right, x + step)) if net in needed]
             x += TRUNK_PITCH
         missing = needed - {net for net, _ in slots}
         assert not missing, missing
@@ -279,13 +280,11 @@ def draw(layout, top):
             drawn.append(islands)
         return drawn
 
-    # CASCODES
-    cascodes = matched("cascode", "nfet", CASCODE, CASCODE_ROWS, CASCODES, None, lambda drain: "ncasc", "vss")
-    plan.group(*cascodes, shift=SHIFT)
-
-    # SINKS
+    # SINKS AND CASCODES
+    # side by side in one pair of rows, each block between its own dummies
     sinks = matched("sink", "nfet", SINK, SINK_ROWS, SINKS, "vss", lambda drain: "nbias", "vss")
-    plan.group(*sinks, shift=SHIFT)
+    cascodes = matched("cascode", "nfet", CASCODE, CASCODE_ROWS, CASCODES, None, lambda drain: "ncasc", "vss")
+    plan.group(sinks[0] + cascodes[0], sinks[1] + cascodes[1], shift=SHIFT)
 
     # TRIMS, CMFB DIODES AND CLAMPS
     trims = matched("trim", "nfet", TRIM, TRIM_ROWS, TRIMS, "vss", TRIM_GATES.get, "vss")
