@@ -236,3 +236,9 @@ Each failure below was met while the channel was brought up, the core drawn and 
 - Seen in benches/bias_copies.sp: the filter line was loaded by the biquad's old 96/8 diode after the filter grew it to 144/12 for flicker noise.
 - Cause: the bench copies the diode's size from circuits/filter.spice by hand.
 - Fix: the bench's load is the 144/12 diode, and signoff/bias.toml still ends SIGNOFF PASS with a copy error of at most 1.69 %.
+
+## Filter PMOS fingers too tall for one tap
+
+- Seen in Magic's DRC of the filter's MOS part alone (signoff's drc check on a configuration of that part): 68 errors of LU.3, p diffusion 15 um or more from an n tap, when the 12 um PMOS were drawn as 24/12 fingers.
+- Cause: a finger's only well tap runs below its gate heads, so the far end of a 24 um diffusion stands about 25 um from it.
+- Fix: every 12 um PMOS (tails, the bias diode and its copies, the CMFB tails) is drawn as 12/12 fingers, whose far end stands about 13 um from the tap. The tails and the bias devices take two rows each, with their orders mirrored so that each pair keeps one centroid.
