@@ -37,7 +37,13 @@ PAIRS = [("inp", "inn"), ("midp", "midn"), ("outp", "outn"), ("sense1p", "sense1
          ("low1p", "low1n"), ("lowtrim1p", "lowtrim1n"), ("cmfb1_tail_a", "cmfb1_tail_b"),
          ("cmfb2_tail_a", "cmfb2_tail_b"), ("cmfb1_spill", "cmfb2_spill"), ("control1", "control2"),
          ("vcmf_mid", "vcmf"), ("ncasc", "nbias"), ("ibf", "xref"), ("en", "enb"), ("vss", "vdd")]
-ORDER = [net for pair in PAIRS for net in pair]  # tracks, pairs side by side
+# Tracks from the bottom up, each pair side by side and, where the channel holds one, a quieter net
+# between two pairs, so that no wire of a pair runs beside only one wire of another pair.
+ORDER = ["vss", "vdd", "ibf", "en", "enb", "nbias", "inp", "inn", "vcmf_mid", "midp", "midn", "ncasc", "vcmf",
+         "outp", "outn", "control1", "sense1p", "sense1n", "control2", "sense2p", "sense2n", "cmfb1_spill",
+         "gm1_source_p", "gm1_source_n", "cmfb2_spill", "gm2_source_p", "gm2_source_n", "xref",
+         "gm3_source_p", "gm3_source_n", "low1p", "low1n", "lowtrim1p", "lowtrim1n",
+         "cmfb1_tail_a", "cmfb1_tail_b", "cmfb2_tail_a", "cmfb2_tail_b"]
 LEAVING = {"inp", "inn", "outp", "outn", "ibf", "en", "enb", "vdd", "vss", "midp", "midn", "sense1p", "sense1n",
            "sense2p", "sense2n", "vcmf_mid", "vcmf", "control1", "control2", "ncasc", "nbias",
            "gm1_source_p", "gm1_source_n", "gm2_source_p", "gm2_source_n", "gm3_source_p", "gm3_source_n"}
