@@ -140,6 +140,9 @@ class Plan:
                    dummies=dummies, dummy_l=l)
         return item, {"strips": strips, "gates": gates if pattern else gates[:1], "bulk": bulk}
 
+    def well(self, item):
+        return item[0].bbox_per_layer(self.layout.layer(*NWELL))
+
     def dummy(self, name, kind, size, rail):
         return self.island(name, kind, size, [rail, rail], [rail], rail)
 
@@ -150,24 +153,25 @@ class Plan:
         boxes = [item[0].bbox().transformed(turn) for item, _ in islands]
         gaps = []
         for (item, nets), (after, next_nets) in zip(islands, islands[1:]):
-            wells = item[0].bbox_per_layer(self.layout.layer(*NWELL)), after[0].bbox_per_layer(self.layout.layer(*NWELL))
-            apart = not wells[0].empty() and not wells[1].empty() and nets["bulk"] != next_nets["bulk"]
-            gaps.append(WELL_GAP if apart else CELL_GAP)
+            pfets = not self.well(item).empty() and not self.well(after).empty()
+            gaps.append(WELL_GAP if pfets and nets["bulk"] != next_nets["bulk"] else CELL_GAP)
         width = sum(box.width() for box in boxes) + sum(gaps)
         x = (shift - width // 2) // GRID * GRID
         y = self.y - min(box.bottom for box in boxes)
         drops, wells = [], []
         for (item, nets), box, gap in zip(islands, boxes, gaps + [0]):
             placed = place(self.cell, item, x - box.left, y, mirror=flip)
-            nwell = item[0].bbox_per_layer(self.layout.layer(*NWELL))
+            nwell = self.well(item)
             if not nwell.empty():
                 wells.append((nets["bulk"], nwell.transformed(db.Trans(0, flip, x - box.left, y))))
             x += box.width() + gap
+            # A single 0.5 um gate leaves room for its column only with the strips' columns at their
+            # outer edges.
             strips = placed["strips"]
-            narrow = strips[1].left - strips[0].right < 800
+            narrow = len(strips) == 2 and strips[1].left - strips[0].right < 800
             for i, (strip, net) in enumerate(zip(strips, nets["strips"])):
                 at = centre(strip)
-                if narrow and len(strips) == 2:
+                if narrow:
                     at = strip.left + 125 if i == 0 else strip.right - 125
                 drops.append([net, at, [strip]])
             heads = placed["gates"]
@@ -177,7 +181,7 @@ class Plan:
             shared = next((d for d in drops if d[0] == nets["bulk"] and d[2][0] in strips), None)
             if shared:
                 shared[2].append(placed["bulk"])
-            else:
+            else:  # in the last finger, which has no gate column
                 last = db.Box(strips[-2].right, 0, strips[-1].left, 0)
                 drops.append([nets["bulk"], centre(last), [placed["bulk"]]])
         self.y = y + max(box.top for box in boxes)
@@ -198,7 +202,7 @@ class Plan:
         below = self.row(lower, True, 0) if lower else []
         self.y += ROW_GAP
         nets_below = list(dict.fromkeys(d[0] for d in below))
-        nets_above = list(dict.fromkeys(d[0] for d in self.expected(upper)))
+        nets_above = [net for _, nets in upper or [] for net in nets["strips"] + nets["gates"] + [nets["bulk"]]]
         ranked = sorted(set(nets_below + nets_above), key=ORDER.index)
         order = [net for net in ranked if net not in nets_above]
         order += [net for net in ranked if net in nets_above and net in nets_below]
@@ -215,13 +219,6 @@ class Plan:
         self.channels.append(channel)
         self.y += GROUP_GAP
         return channel
-
-    @staticmethod
-    def expected(islands):
-        drops = []
-        for _, nets in islands or []:
-            drops += [(net,) for net in nets["strips"] + nets["gates"] + [nets["bulk"]]]
-        return drops
 
     @staticmethod
     def check(channel):
