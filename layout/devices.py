@@ -223,16 +223,33 @@ def substrate_tap(cell, x0, x1, y0):
 
 
 # CAP_MIM_M3_1
-def cap_mim(layout, name, w, l):
+def cap_mim(layout, name, w, l, strips=None):
     """A cap_mim_m3_1 of w by l um: capm over a met3 bottom plate that reaches out to the right,
-    and via3 to a met4 top plate. Returns the cell and its terminals in nm: top (met4), bottom (met3)."""
+    and via3 to a met4 top plate. With strips (um), the top plate is a met4 strip every strips um
+    from the top down, each over a row of via3, joined at both sides. Returns the cell and its
+    terminals in nm: top (met4), bottom (met3)."""
     cell = layout.create_cell(name)
     width, length = nm(w), nm(l)
     rect(cell, CAPM, 0, 0, width, length)
     rect(cell, MET3, -200, -200, width + 2000, length + 200)
     bottom = db.Box(width + 1340, -200, width + 2000, length + 200)
-    vias = cut_array(cell, VIA3, db.Box(200, 200, width - 200, length - 200), 200, 200, 0, 0)
-    top = rect(cell, MET4, vias.left - 100, vias.bottom - 100, vias.right + 100, vias.top + 100)
+    field = db.Box(200, 200, width - 200, length - 200)
+    if strips is None:
+        vias = cut_array(cell, VIA3, field, 200, 200, 0, 0)
+        top = rect(cell, MET4, vias.left - 100, vias.bottom - 100, vias.right + 100, vias.top + 100)
+        return cell, {"top": top, "bottom": bottom}
+
+    # Magic counts met3 to met4 overlap and fringe across the capm area, though capm lies between
+    # them, so the strips cover only what their vias need.
+    xs = cuts(field.left, field.right, 200, 200, 0)
+    ys = cuts(field.bottom, field.top, 200, 200, 0)[::-max(1, nm(strips) // 400)]
+    for y in ys:
+        for x in xs:
+            rect(cell, VIA3, x, y, x + 200, y + 200)
+        rect(cell, MET4, xs[0] - 100, y - 100, xs[-1] + 300, y + 300)
+    for x in (xs[0], xs[-1]):
+        rect(cell, MET4, x - 100, ys[-1] - 100, x + 300, ys[0] + 300)
+    top = db.Box(xs[0] - 100, ys[-1] - 100, xs[-1] + 300, ys[0] + 300)
     return cell, {"top": top, "bottom": bottom}
 
 

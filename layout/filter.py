@@ -34,6 +34,7 @@ CAPS = {
     "xcap2n": (54, 54, "outn", "vss"),
 }
 MIRRORED = {"xcap1a": "xcap1b", "xcap1p": "xcap1n", "xcap2p": "xcap2n"}
+TOP_STRIPS = 10  # met4 pitch (um) over each top plate
 
 # FLOORPLAN (nm)
 TRACK = 400
@@ -182,8 +183,9 @@ def build():
     plates = {}
     for left, x, y in (("xcap1a", x1a, y1a), ("xcap1p", x1p, y1p), ("xcap2p", x2p, y2p)):
         right = MIRRORED[left]
-        plates[left] = place(top, cap_mim(layout, left, *CAPS[left][:2]), x, y)
-        plates[right] = place(top, cap_mim(layout, right, *CAPS[right][:2]), 2 * axis - x, y, reverse=True)
+        plates[left] = place(top, cap_mim(layout, left, *CAPS[left][:2], strips=TOP_STRIPS), x, y)
+        plates[right] = place(top, cap_mim(layout, right, *CAPS[right][:2], strips=TOP_STRIPS), 2 * axis - x, y,
+                              reverse=True)
 
     def flip(box):
         return db.Box(2 * axis - box.right, box.bottom, 2 * axis - box.left, box.top)

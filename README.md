@@ -71,7 +71,7 @@ The pictures are drawn from the GDS by layout/render.py (`make layout-plot`).
 
 ![filter layout](doc/filter_layout.png)
 
-The filter is drawn flat in one cell by layout/filter.py. Its MOS devices (layout/filter_mos.py) lie above y = 0 and come down on met4 stubs into a bus of met3 tracks, one a net, below them. Under the bus lie the MIM caps, mirrored about the axis of the midp and midn stubs: xcap2p over xcap1p on the left, the halves of the differential cap in the middle and their mirror images on the right. The differential cap is two halves with their plates crossed (xcap1a from midp to midn, xcap1b from midn to midp in circuits/filter.spice), so that midp and midn each carry one bottom plate. Every grounded cap has vss on its bottom plate. The resistors lie in one row under the caps, every res_xhigh_po 1 um wide in segments of 68 to 74 um joined in li1, all upright. The damping resistor, the sense pairs and dummies lie under the crossed halves, mirrored about the axis, and the other resistors lie under the grounded caps' vss plates. Each pair's tracks have quiet nets on both sides, and both nets of a pair run their verticals to the same depth. Magic gives midp and midn 1634 and 1626 fF of wiring, outp and outn 453 and 452 fF, and every resistor its schematic length (runs/filter_layout.log). Of the wiring on midp and midn, 1047 fF lies between them, most of it the met3-met4 overlap that Magic counts across the MIM area, and it lowers the extracted f0 at tt to 4.69 kHz from 4.96 kHz on the schematic.
+The filter is drawn flat in one cell by layout/filter.py. Its MOS devices (layout/filter_mos.py) lie above y = 0 and come down on met4 stubs into a bus of met3 tracks, one a net, below them. Under the bus lie the MIM caps, mirrored about the axis of the midp and midn stubs: xcap2p over xcap1p on the left, the halves of the differential cap in the middle and their mirror images on the right. The differential cap is two halves with their plates crossed (xcap1a from midp to midn, xcap1b from midn to midp in circuits/filter.spice), so that midp and midn each carry one bottom plate. Every grounded cap has vss on its bottom plate. The resistors lie in one row under the caps, every res_xhigh_po 1 um wide in segments of 68 to 74 um joined in li1, all upright. The damping resistor, the sense pairs and dummies lie under the crossed halves, mirrored about the axis, and the other resistors lie under the grounded caps' vss plates. Each pair's tracks have quiet nets on both sides, and both nets of a pair run their verticals to the same depth. Each cap's met4 top plate is a strip over a row of vias every 10 um, since Magic counts met3 to met4 overlap across the whole MIM area. Magic gives midp and midn 703 and 695 fF of wiring, outp and outn 290 and 289 fF, and every resistor its schematic length (runs/filter_layout.log). 320 fF of the wiring on midp and midn lies between them, and the extracted f0 at tt is 4.82 kHz against 4.96 kHz on the schematic.
 
 sumnet is one row of eight 1/300 um res_high_po serpentines, all in one width and direction, between dummies. The order (xp-sp, yn-sn, xp-dp, yp-dn, xn-dn, yn-dp, xn-sn, yp-sp) gives each output's two resistors one centroid in the middle of the row, and gives s and d equal gains from Vx alone and from Vy alone under a linear gradient. Each channel of met3 tracks is closed by a vss track at both ends, so both nets of a pair carry the same wiring (14.8 to 15.3 fF on every port in `make extract`, runs/extract.log).
 

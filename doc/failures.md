@@ -260,3 +260,9 @@ Each failure below was met while the channel was brought up, the core drawn and 
 - Seen in `signoff run signoff/filter.toml`: with the res_xhigh_po row between the bus and the caps, the filter measured 103,140 um^2, over the 90,000 um^2 aimed for, as the MOS part alone takes about 45,000 um^2.
 - Cause: the row and the caps each needed the filter's full width, one above the other.
 - Fix: the row lies under the caps, with 70.8 um segments in place of 56.6 um ones so that it fits their 119 um height. Under the crossed halves there are only the damping resistor, the sense pairs and dummies, mirrored about the axis, and every other resistor lies under the grounded caps' vss plates. The filter measures 84,323 um^2 with the MOS part of its branch at that time.
+
+## Extracted filter f0 5 % under its schematic
+
+- Seen in `signoff run signoff/filter.toml`: the extracted filter's f0 at tt was 4.69 kHz against 4.96 kHz on the schematic, with 1047 fF of wiring between midp and midn and 264 fF from outp to vss.
+- Cause: Magic's extraction counts met3 to met4 overlap (84 aF/um^2) and fringe across the whole area of each MIM, between the met4 sheet over the top plate and the bottom plate, although the capm plate lies between them. Over the 11,449 um^2 of xcap1a and xcap1b that is 962 fF.
+- Fix: the filter's caps take a met4 top plate of strips over a row of via3 every 10 um, joined at both sides (cap_mim's strips argument, whose default leaves the other blocks' caps as they were). A 2 um pitch left 933 fF, since the strips' fringe counts as well. At 10 um the wiring between midp and midn is 320 fF, and f0 at tt is 4.82 kHz.
