@@ -56,11 +56,11 @@ HIGH_PO_GAP = 2000   # res_high_po poly to the res_xhigh_po row
 # The bus runs from y = BUS_TOP downwards in this order. Each pair has quiet nets on both sides, so
 # that its two nets couple alike, and the caps' nets lie lowest, just above vss, so that their
 # straps cross no other track.
-TRACKS = ["vdd", "en", "enb", "ibf", "inp", "inn", "control1", "control2", "ncasc", "gm1_source_p", "gm1_source_n",
+TRACKS = ["vdd", "en", "enb", "ibf", "control1", "control2", "ncasc", "gm1_source_p", "gm1_source_n",
           "gm2_source_p", "gm2_source_n", "gm3_source_p", "gm3_source_n", "nbias", "sense1p", "sense1n",
           "vcmf_mid", "sense2p", "sense2n", "vcmf", "midp", "midn", "vcmf_low", "outp", "outn", "vss"]
-PAIRS = [("inp", "inn"), ("sense1p", "sense1n"), ("sense2p", "sense2n"), ("midp", "midn"), ("outp", "outn")]
-LABELS = ("inp", "inn", "outp", "outn", "ibf", "en", "enb", "vdd", "vss", "midp", "midn", "sense1p", "sense1n",
+PAIRS = [("sense1p", "sense1n"), ("sense2p", "sense2n"), ("midp", "midn"), ("outp", "outn")]
+LABELS = ("outp", "outn", "ibf", "en", "enb", "vdd", "vss", "midp", "midn", "sense1p", "sense1n",
           "sense2p", "sense2n", "vcmf", "vcmf_mid", "control1", "control2")
 
 # RESISTOR ROW

@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from devices import GRID, MET3, MET4, NWELL, VIA3, centre, column, cut_array, mos, place, rect
+from devices import GRID, MET3, MET4, NWELL, VIA3, centre, column, cut_array, label, mos, place, rect
 
 # SIZES (um)
 # A finger's width and length. Matched devices are split over two rows whose orders mirror each
@@ -44,9 +44,11 @@ ORDER = ["vss", "vdd", "ibf", "en", "enb", "nbias", "inp", "inn", "vcmf_mid", "m
          "gm1_source_p", "gm1_source_n", "cmfb2_spill", "gm2_source_p", "gm2_source_n", "xref",
          "gm3_source_p", "gm3_source_n", "low1p", "low1n", "lowtrim1p", "lowtrim1n",
          "cmfb1_tail_a", "cmfb1_tail_b", "cmfb2_tail_a", "cmfb2_tail_b"]
-LEAVING = {"inp", "inn", "outp", "outn", "ibf", "en", "enb", "vdd", "vss", "midp", "midn", "sense1p", "sense1n",
+LEAVING = {"outp", "outn", "ibf", "en", "enb", "vdd", "vss", "midp", "midn", "sense1p", "sense1n",
            "sense2p", "sense2n", "vcmf_mid", "vcmf", "control1", "control2", "ncasc", "nbias",
            "gm1_source_p", "gm1_source_n", "gm2_source_p", "gm2_source_n", "gm3_source_p", "gm3_source_n"}
+
+INPUTS = ("inp", "inn")
 
 # ROWS
 # Each string names the strips of one diffusion from the left, "." being the row's source.
@@ -118,10 +120,14 @@ class Channel:
     def touch(self, net, x):
         self.reach.setdefault(net, []).append(x)
 
+    def track(self, net):
+        half = self.width[net] // 2
+        return db.Box(min(self.reach[net]) - 500, self.y[net] - half, max(self.reach[net]) + 500, self.y[net] + half)
+
     def draw(self, cell, layer):
-        for net, xs in self.reach.items():
-            half = self.width[net] // 2
-            rect(cell, layer, min(xs) - 500, self.y[net] - half, max(xs) + 500, self.y[net] + half)
+        for net in self.reach:
+            box = self.track(net)
+            rect(cell, layer, box.left, box.bottom, box.right, box.top)
 
 
 class Plan:
@@ -321,6 +327,11 @@ def draw(layout, top):
     stubs = plan.trunks()
     for channel in plan.channels:
         channel.draw(part, MET3)
+
+    # The inputs load the core's output, whose pole sets the channel's bandwidth, so they stay on
+    # their short tracks under the input pairs, labelled there, with no trunk or bus track.
+    for net in INPUTS:
+        label(part, MET3, net, plan.channels[-1].track(net))
 
     # into top, moved right of x = 0
     box = part.bbox()

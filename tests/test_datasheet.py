@@ -237,3 +237,48 @@ def test_sample_rows_show_the_worst(tmp_path, first, second):
     assert value == pytest.approx(0.2)  # furthest below the 2.8 minimum
     assert slack == pytest.approx(-2.6)
     assert full == "ss_hot, worst of 2 samples"
+
+
+DRAWING_LOG = """\
+$ signoff sim signoff/onadem.toml offset powerdown
+offset tt mismatch: vos_mv=-10.5..11.8(sigma 5.89)
+powerdown tt: ivdd_na=0.18, ibias_pin_na=0.0015
+powerdown ss_hot: ivdd_na=0.39, ibias_pin_na=0.0053
+cmfb_loop tt: pm1=73.35, pm2=76.73
+cmfb_loop ff_cold: pm1=73.2, pm2=77.37
+startup tt: t_settle_us=150.8
+startup ff_cold: t_settle_us=159.3
+wake_held tt: t_settle_us=120.7
+wake_late tt: t_settle_us=151.3
+Not a sign-off. Schematic of filter; runs in build/signoff/x/spec
+"""
+
+
+def drawing_logs(tmp_path, after_text):
+    before, after = tmp_path / "before.log", tmp_path / "after.log"
+    before.write_text(DRAWING_LOG)
+    after.write_text(after_text)
+    return before, after
+
+
+def test_drawing_table_ranges(tmp_path):
+    after = DRAWING_LOG.replace("sigma 5.89", "sigma 6.42").replace("pm1=73.2,", "pm1=71.0,")
+    lines = datasheet.drawing_table(*drawing_logs(tmp_path, after))
+    assert "| offset sigma at tt, 30 samples (mV) | 5.89 | 6.42 |" in lines
+    assert "| first CMFB loop phase margin (deg) | 73.2 to 73.3 | 71.0 to 73.3 |" in lines
+    assert "| power-down current (nA) | 0.180 to 0.390 | 0.180 to 0.390 |" in lines
+
+
+def test_drawing_table_takes_corners_in_either_order(tmp_path):
+    swapped = DRAWING_LOG.replace("startup tt: t_settle_us=150.8", "startup tt: t_settle_us=159.3", 1)
+    swapped = swapped.replace("startup ff_cold: t_settle_us=159.3", "startup ff_cold: t_settle_us=150.8")
+    lines = datasheet.drawing_table(*drawing_logs(tmp_path, swapped))
+    assert "| start-up (us) | 151 to 159 | 151 to 159 |" in lines
+
+
+def test_drawing_table_refuses_a_missing_bench(tmp_path):
+    after = DRAWING_LOG.replace("wake_late tt: t_settle_us=151.3\n", "")
+    with pytest.raises(DatasheetError, match="no wake_late t_settle_us"):
+        datasheet.drawing_table(*drawing_logs(tmp_path, after))
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.drawing_table(*drawing_logs(tmp_path, DRAWING_LOG.replace("pm2=76.73", "pm2=7x")))

@@ -314,6 +314,39 @@ def noise_table(path):
     return lines, records
 
 
+# figures that the filter's drawing can move, each as (bench, figure, title, format)
+DRAWING_FIGURES = (("offset", "vos_mv_sigma", "offset sigma at tt, 30 samples (mV)", "{:.2f}"),
+                   ("cmfb_loop", "pm1", "first CMFB loop phase margin (deg)", "{:.1f}"),
+                   ("cmfb_loop", "pm2", "second CMFB loop phase margin (deg)", "{:.1f}"),
+                   ("startup", "t_settle_us", "start-up (us)", "{:.0f}"),
+                   ("wake_held", "t_settle_us", "wake-up, ibias held (us)", "{:.0f}"),
+                   ("wake_late", "t_settle_us", "wake-up, ibias after en (us)", "{:.0f}"),
+                   ("powerdown", "ivdd_na", "power-down current (nA)", "{:.3f}"))
+
+
+def drawing_table(before, after):
+    """The figures of DRAWING_FIGURES with the filter from its schematic and from its extraction,
+    each as its range over the corners of the run."""
+    columns = []
+    for path in (before, after):
+        found = {}
+        for record in read_log(path):
+            for name, value in record["figures"].items():
+                found.setdefault((record["bench"], name), []).append(value)
+        columns.append(found)
+    lines = ["| Figure | Filter from its schematic | Filter extracted |", "|---|---|---|"]
+    for bench, name, title, style in DRAWING_FIGURES:
+        cells = []
+        for path, found in zip((before, after), columns):
+            values = found.get((bench, name))
+            if not values:
+                raise DatasheetError(f"{path}: no {bench} {name}")
+            low, high = style.format(min(values)), style.format(max(values))
+            cells.append(low if low == high else f"{low} to {high}")
+        lines.append(f"| {title} | {cells[0]} | {cells[1]} |")
+    return lines
+
+
 def crossings_table(path, headroom_goal):
     merged = {}
     for record in read_log(path):
