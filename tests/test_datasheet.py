@@ -282,3 +282,44 @@ def test_drawing_table_refuses_a_missing_bench(tmp_path):
         datasheet.drawing_table(*drawing_logs(tmp_path, after))
     with pytest.raises(DatasheetError, match="not a number"):
         datasheet.drawing_table(*drawing_logs(tmp_path, DRAWING_LOG.replace("pm2=76.73", "pm2=7x")))
+
+
+EXTRACT_LOG = """\
+wiring capacitance of build/extracted/mult_core.spice (fF)
+op_ff = 13.00
+wiring capacitance of build/extracted/filter.spice (fF)
+midp_ff = 703.00
+midn_ff = 694.72
+midp_midn_difference_ff = 8.28
+core_dc tt: k=3.79, lin_err_pct=0.84
+core_ac tt: bw_mhz=5.40
+Not a sign-off. Configured netlists; runs in build/signoff/core_extracted.sim.core_dc+core_ac/spec
+core_dc tt: k=3.80, lin_err_pct=0.85
+core_ac tt: bw_mhz=6.65
+Not a sign-off. Schematic of sumnet, mult_core, filter, bias; runs in build/signoff/core_schematic.sim/spec
+filter alone, extracted and then schematic, at the corners of signoff/filter.toml
+filter_ac tt: dc_db=-0.02, f3db_khz=4.71, f0_khz=4.82, q=0.692
+Not a sign-off. Configured netlists; runs in build/signoff/filter.sim.filter_ac/spec
+filter_ac tt: dc_db=-0.02, f3db_khz=4.86, f0_khz=4.96, q=0.694
+Not a sign-off. Schematic of filter; runs in build/signoff/filter_schematic.sim.filter_ac/spec
+"""
+
+
+def test_extract_tables_sides_by_order(tmp_path):
+    path = tmp_path / "extract.log"
+    path.write_text(EXTRACT_LOG)
+    cap_line, pair_line, core, filter_lines = datasheet.extract_tables(path)
+    assert cap_line == "op 13 fF, midp 703 fF, midn 695 fF"
+    assert pair_line == "midp less midn 8.3 fF"
+    assert core[2] == "| tt | 3.79 | 3.80 | 5.40 | 6.65 |"
+    assert filter_lines[2] == "| tt | 4.82 | 4.96 | 0.692 | 0.694 | 4.71 | 4.86 |"
+
+
+def test_extract_tables_needs_both_sides(tmp_path):
+    path = tmp_path / "extract.log"
+    path.write_text(EXTRACT_LOG.split("filter alone")[0])
+    with pytest.raises(DatasheetError, match="schematic section of filter_ac"):
+        datasheet.extract_tables(path)
+    path.write_text(EXTRACT_LOG.replace("bw_mhz=6.65", "bw_mhz=6.6x"))
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.extract_tables(path)

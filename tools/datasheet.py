@@ -20,7 +20,7 @@ BRIDGE_RS = 10e3  # ohm per x wire
 REFERENCE_RR = 1e3  # ohm per y wire
 NOISE_BAND = "1 Hz to 5 kHz"
 CURVE_BENCHES = ("core_dc", "core_ac", "demod", "datasheet_filter", "datasheet_power")
-DRAWN = ("sumnet", "mult_core", "bias")  # blocks with a layout script and a configuration of their own
+DRAWN = ("sumnet", "mult_core", "bias", "filter")  # blocks with a layout script and a configuration of their own
 K_IBIAS = ("ibias_0u9", "ibias_1u0", "ibias_1u1")  # corners of make k-ibias, 0.9, 1.0 and 1.1 uA
 
 EXTRACTED = "extracted"
@@ -368,26 +368,43 @@ def crossings_table(path, headroom_goal):
 
 
 def extract_tables(path):
+    """Wiring capacitance, pair differences and the extraction against the schematic. Each bench runs
+    first on the extractions and then on the schematic, so its first section is the extracted one."""
     text = need(path).read_text()
-    caps = re.findall(r"^(\w+)_ff = (\S+)$", text, re.M)
+    caps = re.findall(r"^(\w+?)_ff = (\S+)$", text, re.M)
     if not caps:
         raise DatasheetError(f"{path}: no wiring capacitance")
     sections = {}
-    notes = re.findall(r"^Not a sign-off\. Schematic of (.*?);", text, re.M)
-    if len(notes) != 2:
-        raise DatasheetError(f"{path}: expected an extracted and a schematic section")
+    first = {}
     for record in read_log(path):
-        netlist = SCHEMATIC if "mult_core" in notes[record["section"]] else EXTRACTED
-        sections.setdefault(record["corner"], {}).update(
-            {(netlist, f"{record['bench']}.{name}"): value for name, value in record["figures"].items()})
-    cap_line = ", ".join(f"{name} {number(value, str(path)):.0f} fF" for name, value in caps)
-    lines = ["| Corner | k extracted | k schematic | bandwidth extracted (MHz) | bandwidth schematic (MHz) |",
-             "|---|---|---|---|---|"]
-    for corner, figures in sections.items():
-        cells = [figures.get((netlist, key)) for key in ("core_dc.k", "core_ac.bw_mhz")
-                 for netlist in (EXTRACTED, SCHEMATIC)]
-        lines.append(f"| {corner} | " + " | ".join("" if cell is None else value_text(cell) for cell in cells) + " |")
-    return cap_line, lines
+        bench = record["bench"]
+        first.setdefault(bench, record["section"])
+        netlist = EXTRACTED if record["section"] == first[bench] else SCHEMATIC
+        sections.setdefault(bench, {}).setdefault(record["corner"], {}).update(
+            {(netlist, name): value for name, value in record["figures"].items()})
+    for bench in ("core_dc", "core_ac", "filter_ac"):
+        corners = sections.get(bench, {})
+        if not any((SCHEMATIC, name) in figures for figures in corners.values() for name in ("k", "bw_mhz", "f0_khz")):
+            raise DatasheetError(f"{path}: expected an extracted and a schematic section of {bench}")
+    wiring = [(name, number(value, str(path))) for name, value in caps if not name.endswith("_difference")]
+    differences = [(name[:-len("_difference")], number(value, str(path))) for name, value in caps
+                   if name.endswith("_difference")]
+    cap_line = ", ".join(f"{name} {value:.0f} fF" for name, value in wiring)
+    pair_line = ", ".join(f"{name.replace('_', ' less ', 1)} {value:.1f} fF" for name, value in differences)
+
+    core = ["| Corner | k extracted | k schematic | bandwidth extracted (MHz) | bandwidth schematic (MHz) |",
+            "|---|---|---|---|---|"]
+    corners = dict.fromkeys(list(sections["core_dc"]) + list(sections["core_ac"]))
+    for corner in corners:
+        cells = [sections[bench].get(corner, {}).get((netlist, name)) for bench, name in
+                 (("core_dc", "k"), ("core_ac", "bw_mhz")) for netlist in (EXTRACTED, SCHEMATIC)]
+        core.append(f"| {corner} | " + " | ".join("" if cell is None else value_text(cell) for cell in cells) + " |")
+    filter_lines = ["| Corner | f0 extracted (kHz) | f0 schematic (kHz) | Q extracted | Q schematic "
+                    "| -3 dB extracted (kHz) | -3 dB schematic (kHz) |", "|---|---|---|---|---|---|---|"]
+    for corner, figures in sections["filter_ac"].items():
+        cells = [figures.get((netlist, name)) for name in ("f0_khz", "q", "f3db_khz") for netlist in (EXTRACTED, SCHEMATIC)]
+        filter_lines.append(f"| {corner} | " + " | ".join("" if cell is None else value_text(cell) for cell in cells) + " |")
+    return cap_line, pair_line, core, filter_lines
 
 
 def offset_split(runs):
@@ -495,7 +512,7 @@ def generate(args):
     if not goal:
         raise DatasheetError("signoff/schematic.toml: no headroom row")
     crossing_lines, short = crossings_table(runs / "crossings.log", goal[0])
-    cap_line, extract_lines = extract_tables(runs / "extract.log")
+    cap_line, pair_line, extract_lines, filter_extract_lines = extract_tables(runs / "extract.log")
     split = offset_split(runs)
 
     loading = {}
@@ -548,10 +565,10 @@ def generate(args):
         figures = loading[corner]
         add([f"| {corner} | {figures['k']:.3f} | {figures['k_pin']:.3f} | {figures['k_rs0']:.3f} "
              f"| {figures['load_ratio']:.3f} |"])
-    add(["", "The figures come from core_dc in the last `signoff run signoff/onadem.toml`, with sumnet, mult_core "
-         "and bias extracted.", ""])
+    add(["", "The figures come from core_dc in the last `signoff run signoff/onadem.toml`, with all four "
+         "blocks extracted.", ""])
     add([f"k follows the bias current inversely, because the loads' overdrive is set by I_ref R_b. At tt "
-         f"(`make k-ibias`, runs/k_ibias.log, core_dc with sumnet, mult_core and bias extracted) k is "
+         f"(`make k-ibias`, runs/k_ibias.log, core_dc on the blocks named in that record) k is "
          f"{k_points['ibias_0u9']['k']:.2f}, {k_points['ibias_1u0']['k']:.2f} and {k_points['ibias_1u1']['k']:.2f} "
          f"1/V at 0.9, 1.0 and 1.1 uA, about I^{k_exponent:.2f}, with linearity "
          f"{k_points['ibias_0u9']['lin_err_pct']:.2f}, {k_points['ibias_1u0']['lin_err_pct']:.2f} and "
@@ -563,13 +580,12 @@ def generate(args):
          "The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, "
          "high R and C) and ff_cold (1.98 V, -20 C, low R and C). Each cell gives the value and, in "
          "parentheses, its margin to the limit in the row's unit. Rows marked extracted simulate the "
-         "Magic extractions of sumnet, mult_core and bias with the filter from its schematic. signoff's own "
-         "table calls them met on the schematic, because the filter is not drawn. Rows marked schematic "
+         "Magic extractions of all four blocks (wiring capacitance, no wire resistance). Rows marked schematic "
          "read device internals and run on the schematic of every block (signoff/schematic.toml), with the "
          "core's extracted wiring as wire loads.", ""])
     add(results_table(rows))
     for cell, what in (("mult_core", "k"), ("sumnet", "the feedthrough of Vx alone and Vy alone, with mismatch"),
-                       ("bias", "the copy ratios")):
+                       ("bias", "the copy ratios"), ("filter", "its -3 dB frequency alone")):
         add(["", f"The drawn {cell} alone (signoff/{cell}.toml, verdict {areas[cell][1] or 'not given'}) holds "
              f"{what} on its extraction:", ""])
         add(results_table(block_rows[cell]))
@@ -581,7 +597,7 @@ def generate(args):
          "(benches/powerdown.sp) feeds ibias from a PMOS mirror on its own supply, so the pin sits at that "
          "supply with en low, and takes the channel's vdd current as the mean of the last 0.5 ms of 5 ms with "
          "en low. The row holds it at tt, and the other corners are printed. The figures come from the last "
-         "`signoff run signoff/onadem.toml`, with sumnet, mult_core and bias extracted.", ""])
+         "`signoff run signoff/onadem.toml`, with all four blocks extracted.", ""])
     add(powerdown_lines)
     add(["", "mult_core pulls its squarer gates to vss with en low, which turns off the squarers, the servo "
          "replica, the mirrors and the loads, so what is left is leakage. The wake-up rows above count settling in the "
@@ -652,26 +668,29 @@ def generate(args):
                  "such curve.", ""])
 
     add(["## Records outside CI", "",
-         "`make crossings` (runs/crossings.log) runs the resistor and supply crossings with the extracted "
-         "sumnet, mult_core and bias. Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's "
-         "temperature coefficient, which ngspice drops. Headroom and the loop margins run on the schematic.", ""])
+         "`make crossings` (runs/crossings.log) runs the resistor and supply crossings with the four "
+         "blocks extracted. Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's "
+         "temperature coefficient, which ngspice drops, so they take the filter from its schematic and the "
+         "other blocks extracted. Headroom and the mirror and servo loop margins run on the schematic.", ""])
     add(crossing_lines)
     for corner, value in short:
         add(["", f"At {corner} the headroom is {value:.1f} mV against the project goal of {goal[0]:g} mV. "
              "This crossing is unmet and stays on the pending list (signoff/pending)."])
     add(["", "`make extract` (runs/extract.log) compares the extracted core with the schematic copy, which "
-         "carries the extraction's wiring as wire loads on the core's sensitive nets. The wiring capacitance on "
-         f"the sensitive nets of the three drawn blocks is {cap_line}.", ""])
+         "carries the extraction's wiring as wire loads on the core's sensitive nets, and the extracted filter "
+         "alone with its schematic. The wiring capacitance on the sensitive nets of the four drawn blocks is "
+         f"{cap_line}. Within the filter's pairs the first net carries more by {pair_line}.", ""])
     add(extract_lines)
+    add([""])
+    add(filter_extract_lines)
     add(["", f"`make offset-split` (runs/offset_mult_core.log, runs/offset_filter.log) gives an output offset "
          f"sigma of {split['mult_core']:.2f} mV with mismatch in mult_core alone and {split['filter']:.2f} mV "
          "with mismatch in the filter alone, on the schematic at tt with 30 samples.", ""])
 
     add(["## Layout", "",
-         "sumnet, mult_core and bias are drawn by klayout.db scripts in layout/, which share the device "
+         "All four blocks are drawn by klayout.db scripts in layout/, which share the device "
          "pieces of layout/devices.py. Each block's configuration judges its DRC in the kit's KLayout deck "
-         "and in Magic's rules, LVS against its schematic and one row on its extraction. The filter is not "
-         "drawn yet.", "",
+         "and in Magic's rules, LVS against its schematic and one row on its extraction.", "",
          "| Block | Area (um^2) | Verdict |", "|---|---|---|"])
     add([f"| {cell} | {areas[cell][0]:,.0f} | {areas[cell][1] or 'not given'} |" for cell in DRAWN])
     add([""])
