@@ -55,11 +55,14 @@ HIGH_PO_GAP = 2000   # res_high_po poly to the res_xhigh_po row
 
 # The bus runs from y = BUS_TOP downwards in this order. Each pair has quiet nets on both sides, so
 # that its two nets couple alike, and the caps' nets lie lowest, just above vss, so that their
-# straps cross no other track.
-TRACKS = ["vdd", "en", "enb", "ibf", "control1", "control2", "ncasc", "gm1_source_p", "gm1_source_n",
+# straps cross no other track. The first transconductor's source nets lie apart, each between
+# static nets, since their wiring loads the core's output through its input pair.
+TRACKS = ["vdd", "gm1_source_p", "en", "gm1_source_n", "enb", "ibf", "control1", "control2", "ncasc",
           "gm2_source_p", "gm2_source_n", "gm3_source_p", "gm3_source_n", "nbias", "sense1p", "sense1n",
           "vcmf_mid", "sense2p", "sense2n", "vcmf", "midp", "midn", "vcmf_low", "outp", "outn", "vss"]
 PAIRS = [("sense1p", "sense1n"), ("sense2p", "sense2n"), ("midp", "midn"), ("outp", "outn")]
+APART = ("gm1_source_p", "gm1_source_n")  # an empty track's room each side
+SHORT = ("ncasc", "gm1_source_p", "gm1_source_n", "gm2_source_p", "gm2_source_n", "gm3_source_p", "gm3_source_n")
 LABELS = ("outp", "outn", "ibf", "en", "enb", "vdd", "vss", "midp", "midn", "sense1p", "sense1n",
           "sense2p", "sense2n", "vcmf", "vcmf_mid", "control1", "control2")
 
@@ -107,11 +110,13 @@ def tracks(extra):
     for net in extra:
         if net not in order:
             order.insert(order.index("control2") + 1, net)
-    y, centre, width = BUS_TOP, {}, {}
+    y, centre, width, previous = BUS_TOP, {}, {}, None
     for net in order:
         width[net] = SUPPLY_TRACK if net in ("vdd", "vss") else TRACK
-        centre[net] = y - width[net] // 2
-        y -= width[net] + TRACK_GAP
+        space = TRACK + TRACK_GAP if net in APART or previous in APART else 0
+        centre[net] = y - space - width[net] // 2
+        y -= space + width[net] + TRACK_GAP
+        previous = net
     return centre, width, y + TRACK_GAP
 
 
@@ -154,6 +159,7 @@ def build():
     # Every stub comes down on met4, a met2 one through a met3 pad just below y = 0, so that no
     # resistor column can meet it.
     verticals = []  # (net, met4 box)
+    reaches = {}  # x of every vertical on a track
     for net, layer, box in stubs:
         assert box.bottom == 0, f"{net} stub does not end on y = 0"
         x = box.center().x
@@ -168,6 +174,7 @@ def build():
         half = width[net] // 2
         via_row(top, VIA3, db.Box(strip.left, centre[net] - half, strip.right, centre[net] + half))
         verticals.append((net, strip))
+        reaches.setdefault(net, []).extend((strip.left, strip.right))
 
     # CAPACITORS
     # Left of the axis xcap2p over xcap1p, then xcap1a, and their mirror images to the right. The
@@ -306,6 +313,7 @@ def build():
             steps.append(terminal)
             taken.add(x)
         column(top, x, [terminal], centre[net], COLUMN)
+        reaches.setdefault(net, []).extend((x - COLUMN // 2, x + COLUMN // 2))
         if high[net] > centre[net] + 185:
             rect(top, MET2, x - COLUMN // 2, centre[net], x + COLUMN // 2, high[net])
     for i, step in enumerate(steps):
@@ -321,10 +329,15 @@ def build():
         column(top, x, [tap], centre["vss"], COLUMN)
 
     # BUS
+    # The transconductors' source tracks and ncasc run only between their own verticals, every other
+    # track the whole width, so that each pair's neighbours stay alike.
     box = top.bbox()
     for net in centre:
         half = width[net] // 2
-        track = rect(top, MET3, box.left - 1000, centre[net] - half, box.right + 1000, centre[net] + half)
+        left, right = box.left - 1000, box.right + 1000
+        if net in SHORT:
+            left, right = min(reaches[net]) - CLEAR, max(reaches[net]) + CLEAR
+        track = rect(top, MET3, left, centre[net] - half, right, centre[net] + half)
         if net in LABELS:
             label(top, MET3, net, track)
 

@@ -37,13 +37,17 @@ PAIRS = [("inp", "inn"), ("midp", "midn"), ("outp", "outn"), ("sense1p", "sense1
          ("low1p", "low1n"), ("lowtrim1p", "lowtrim1n"), ("cmfb1_tail_a", "cmfb1_tail_b"),
          ("cmfb2_tail_a", "cmfb2_tail_b"), ("cmfb1_spill", "cmfb2_spill"), ("control1", "control2"),
          ("vcmf_mid", "vcmf"), ("ncasc", "nbias"), ("ibf", "xref"), ("en", "enb"), ("vss", "vdd")]
+# The first transconductor's source trunks load the core's output, so they keep free slots each side.
+APART = ("gm1_source_p",)
+SPARE_SLOTS = 4
 # Tracks from the bottom up, each pair side by side and, where the channel holds one, a quieter net
 # between two pairs, so that no wire of a pair runs beside only one wire of another pair.
-ORDER = ["vss", "vdd", "ibf", "en", "enb", "nbias", "inp", "inn", "vcmf_mid", "midp", "midn", "ncasc", "vcmf",
-         "outp", "outn", "control1", "sense1p", "sense1n", "control2", "sense2p", "sense2n", "cmfb1_spill",
-         "gm1_source_p", "gm1_source_n", "cmfb2_spill", "gm2_source_p", "gm2_source_n", "xref",
+ORDER = ["vss", "vdd", "en", "enb", "nbias", "midp", "midn", "ncasc", "vcmf",
+         "outp", "outn", "control1", "sense1p", "sense1n", "vcmf_mid", "control2", "sense2p", "sense2n",
+         "cmfb2_spill", "gm2_source_p", "gm2_source_n", "xref",
          "gm3_source_p", "gm3_source_n", "low1p", "low1n", "lowtrim1p", "lowtrim1n",
-         "cmfb1_tail_a", "cmfb1_tail_b", "cmfb2_tail_a", "cmfb2_tail_b"]
+         "cmfb1_tail_a", "cmfb1_tail_b", "cmfb2_tail_a", "cmfb2_tail_b",
+         "gm1_source_p", "ibf", "cmfb1_spill", "gm1_source_n", "inn", "inp"]
 LEAVING = {"outp", "outn", "ibf", "en", "enb", "vdd", "vss", "midp", "midn", "sense1p", "sense1n",
            "sense2p", "sense2n", "vcmf_mid", "vcmf", "control1", "control2", "ncasc", "nbias",
            "gm1_source_p", "gm1_source_n", "gm2_source_p", "gm2_source_n", "gm3_source_p", "gm3_source_n"}
@@ -71,10 +75,11 @@ TRIM_GATES = {"lowtrim1p": "control1", "lowtrim1n": "control1", "control1": "con
               "cmfb2_spill": "cmfb2_spill"}
 TRIM_ROWS = [".P.C.S.N.p.c.s.n.", ".N.S.C.P.n.s.c.p."]
 
-# transconductor tails under ibf, the first CMFB's tails at the ends swapped between the rows
+# transconductor tails under ibf, the first CMFB's tails at the ends swapped between the rows. The
+# first transconductor's tails stand in the middle, next to its trunks.
 TAILS = {"A": "gm1_source_p", "B": "gm1_source_n", "C": "gm2_source_p", "D": "gm2_source_n",
          "E": "gm3_source_p", "F": "gm3_source_n", "a": "cmfb1_tail_a", "b": "cmfb1_tail_b"}
-TAIL_ROWS = ["a.A.B.C.D.E.F.b", "b.F.E.D.C.B.A.a"]
+TAIL_ROWS = ["a.E.C.A.B.D.F.b", "b.F.D.B.A.C.E.a"]
 
 # bias diode (D) and its copies under ibf, the second CMFB's tails at the ends
 BIAS = {"D": "ibf", "M": "vcmf_mid", "C": "ncasc", "a": "cmfb2_tail_a", "b": "cmfb2_tail_b"}
@@ -247,8 +252,10 @@ class Plan:
                 continue
             wide = left in SUPPLIES
             step = (SUPPLY_TRUNK + TRUNK) // 2 + TRUNK_PITCH - TRUNK if wide else 0
+            spare = SPARE_SLOTS * TRUNK_PITCH if left in APART else 0
+            x += spare
             slots += [(net, at) for net, at in ((left, -(x + step)), (right, x + step)) if net in needed]
-            x += TRUNK_PITCH
+            x += TRUNK_PITCH + spare
         missing = needed - {net for net, _ in slots}
         assert not missing, missing
         slots += [("vss", -SUPPLY_SPREAD), ("vdd", -SUPPLY_SPREAD - 4000),
@@ -311,18 +318,21 @@ def draw(layout, top):
     plan.group(*bias, shift=SHIFT)
 
     # INPUT PAIRS AND CMFB PAIRS
-    pairs = []
+    # The first transconductor stands in the middle of the row, over its own trunks, with the others
+    # beside it and the CMFB pairs at the ends.
+    transconductors, pairs = {}, []
     for name, outer, inner in TRANSCONDUCTORS:
         for half, (source, drain, gate), text in (("a", outer, HALF), ("b", inner, WHOLE), ("c", outer, HALF)):
             strips = spell(text, {"D": drain, "S": source}, None)
-            pairs.append(plan.island(f"{name}_pair_{half}", "pfet", PAIR, strips, [gate], source, dummies=True))
+            transconductors.setdefault(name, []).append(plan.island(f"{name}_pair_{half}", "pfet", PAIR, strips, [gate], source, dummies=True))
     for name, sense_p, sense_n, reference, control in AMPLIFIERS:
         for side, sense in (("a", sense_p), ("b", sense_n)):
             tail = f"{name}_tail_{side}"
             strips = spell(SENSE_PAIR, {"S": f"{name}_spill", "R": control}, tail)
             gates = [sense if drain == f"{name}_spill" else reference for drain in fingers(strips, tail)]
             pairs.append(plan.island(f"{name}_pair_{side}", "pfet", PAIR, strips, gates, tail, dummies=True))
-    plan.group(None, pairs)
+    middle = [island for name in ("gm2", "gm1", "gm3") for island in transconductors[name]]
+    plan.group(None, pairs[:2] + middle + pairs[2:])
 
     stubs = plan.trunks()
     for channel in plan.channels:
