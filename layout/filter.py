@@ -61,7 +61,7 @@ TRACKS = ["vdd", "gm1_source_p", "en", "gm1_source_n", "enb", "ibf", "control1",
           "gm2_source_p", "gm2_source_n", "gm3_source_p", "gm3_source_n", "nbias", "sense1p", "sense1n",
           "vcmf_mid", "sense2p", "sense2n", "vcmf", "midp", "midn", "vcmf_low", "outp", "outn", "vss"]
 PAIRS = [("sense1p", "sense1n"), ("sense2p", "sense2n"), ("midp", "midn"), ("outp", "outn")]
-APART = ("gm1_source_p", "gm1_source_n")  # an empty track's room each side
+APART = ("gm1_source_p", "gm1_source_n")  # two empty tracks' room each side
 SHORT = ("ncasc", "gm1_source_p", "gm1_source_n", "gm2_source_p", "gm2_source_n", "gm3_source_p", "gm3_source_n")
 LABELS = ("outp", "outn", "ibf", "en", "enb", "vdd", "vss", "midp", "midn", "sense1p", "sense1n",
           "sense2p", "sense2n", "vcmf", "vcmf_mid", "control1", "control2")
@@ -113,7 +113,7 @@ def tracks(extra):
     y, centre, width, previous = BUS_TOP, {}, {}, None
     for net in order:
         width[net] = SUPPLY_TRACK if net in ("vdd", "vss") else TRACK
-        space = TRACK + TRACK_GAP if net in APART or previous in APART else 0
+        space = 2 * (TRACK + TRACK_GAP) if net in APART or previous in APART else 0
         centre[net] = y - space - width[net] // 2
         y -= space + width[net] + TRACK_GAP
         previous = net
