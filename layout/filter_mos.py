@@ -37,8 +37,9 @@ PAIRS = [("inp", "inn"), ("midp", "midn"), ("outp", "outn"), ("sense1p", "sense1
          ("low1p", "low1n"), ("lowtrim1p", "lowtrim1n"), ("cmfb1_tail_a", "cmfb1_tail_b"),
          ("cmfb2_tail_a", "cmfb2_tail_b"), ("cmfb1_spill", "cmfb2_spill"), ("control1", "control2"),
          ("vcmf_mid", "vcmf"), ("ncasc", "nbias"), ("ibf", "xref"), ("en", "enb"), ("vss", "vdd")]
-# The first transconductor's source trunks load the core's output, so they keep free slots each side.
-APART = ("gm1_source_p",)
+# The first transconductor's source nets load the core's output, so their trunks keep free slots each
+# side and their tracks an empty track's room.
+APART = ("gm1_source_p", "gm1_source_n")
 SPARE_SLOTS = 4
 # Tracks from the bottom up, each pair side by side and, where the channel holds one, a quieter net
 # between two pairs, so that no wire of a pair runs beside only one wire of another pair.
@@ -115,11 +116,14 @@ class Channel:
 
     def __init__(self, nets, bottom):
         self.y, self.width, self.reach, self.columns = {}, {}, {}, []
+        previous = None
         for net in nets:
             width = SUPPLY_TRACK if net in SUPPLIES else TRACK
+            bottom += TRACK + TRACK_GAP if net in APART or previous in APART else 0
             self.y[net] = bottom + width // 2
             self.width[net] = width
             bottom += width + TRACK_GAP
+            previous = net
         self.top = bottom - TRACK_GAP
 
     def touch(self, net, x):

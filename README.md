@@ -63,7 +63,7 @@ sumnet, mult_core, bias and filter are drawn. `make layout` runs layout/sumnet.p
 | sumnet | 62.9 x 76.7 | 4,826 | feedthrough of Vx alone and Vy alone, 30 mismatch samples at tt, at most 0.5 % |
 | mult_core | 191.2 x 142.9 | 27,331 | k at tt, ss_hot and ff_cold, 2.8 to 5.2 1/V |
 | bias | 58.9 x 29.5 | 1,737 | ibc/ibias from 1 and ibf/ibias from 0.47, at most 3 % |
-| filter | 263.2 x 325.2 | 85,587 | -3 dB frequency of the filter alone at tt, ss_hot and ff_cold, 3.5 to 6.5 kHz |
+| filter | 263.2 x 330.8 | 87,061 | -3 dB frequency of the filter alone at tt, ss_hot and ff_cold, 3.5 to 6.5 kHz |
 
 The pictures are drawn from the GDS by layout/render.py (`make layout-plot`).
 
@@ -71,9 +71,9 @@ The pictures are drawn from the GDS by layout/render.py (`make layout-plot`).
 
 ![filter layout](doc/filter_layout.png)
 
-The filter is drawn flat in one cell by layout/filter.py. Its MOS devices (layout/filter_mos.py) lie above y = 0 and come down on met4 stubs into a bus of met3 tracks, one a net, below them. Under the bus lie the MIM caps, mirrored about the axis of the midp and midn stubs: xcap2p over xcap1p on the left, the halves of the differential cap in the middle and their mirror images on the right. The differential cap is two halves with their plates crossed (xcap1a from midp to midn, xcap1b from midn to midp in circuits/filter.spice), so that midp and midn each carry one bottom plate. Every grounded cap has vss on its bottom plate. The resistors lie in one row under the caps, every res_xhigh_po 1 um wide in segments of 68 to 74 um joined in li1, all upright. The damping resistor, the sense pairs and dummies lie under the crossed halves, mirrored about the axis, and the other resistors lie under the grounded caps' vss plates. Each pair's tracks have quiet nets on both sides, and both nets of a pair run their verticals to the same depth. Each cap's met4 top plate is a strip over a row of vias every 10 um, since Magic counts met3 to met4 overlap across the whole MIM area. Magic gives midp and midn 709 and 702 fF of wiring, outp and outn 302 and 298 fF, and every resistor its schematic length (runs/filter_layout.log). 332 fF of the wiring on midp and midn lies between them, and the extracted f0 at tt is 4.79 kHz against 4.96 kHz on the schematic.
+The filter is drawn flat in one cell by layout/filter.py. Its MOS devices (layout/filter_mos.py) lie above y = 0 and come down on met4 stubs into a bus of met3 tracks, one a net, below them. Under the bus lie the MIM caps, mirrored about the axis of the midp and midn stubs: xcap2p over xcap1p on the left, the halves of the differential cap in the middle and their mirror images on the right. The differential cap is two halves with their plates crossed (xcap1a from midp to midn, xcap1b from midn to midp in circuits/filter.spice), so that midp and midn each carry one bottom plate. Every grounded cap has vss on its bottom plate. The resistors lie in one row under the caps, every res_xhigh_po 1 um wide in segments of 68 to 74 um joined in li1, all upright. The damping resistor, the sense pairs and dummies lie under the crossed halves, mirrored about the axis, and the other resistors lie under the grounded caps' vss plates. Each pair's tracks have quiet nets on both sides, and both nets of a pair run their verticals to the same depth. Each cap's met4 top plate is a strip over a row of vias every 10 um, since Magic counts met3 to met4 overlap across the whole MIM area. Magic gives midp and midn 713 and 706 fF of wiring, outp and outn 305 and 301 fF, and every resistor its schematic length (runs/filter_layout.log). 332 fF of the wiring on midp and midn lies between them, and the extracted f0 at tt is 4.79 kHz against 4.96 kHz on the schematic.
 
-The first transconductor's source nets load the core's output through its input pair, so their wiring is kept short. Its tails and its input pairs stand in the middle of their rows over its own trunks, which keep two free slots on each side, and its source tracks lie nearest its devices in each channel with a static net between them. In the bus its two source tracks lie apart, each between static nets with two empty tracks' room on each side, and run only between their own verticals. Magic gives xgm1_source_p and xgm1_source_n 103 and 95 fF of wiring, down from 193 and 178 fF, of which 35 and 29 fF are the area of their own n-wells and only 3.3 fF lies between them. inp and inn carry 23 and 18 fF. With all four blocks extracted the core's bandwidth at ss_hot is 6.12 MHz, against 5.40 MHz before (`signoff sim signoff/onadem.toml core_ac --corner ss_hot`).
+The first transconductor's source nets load the core's output through its input pair, so their wiring is kept short. Its tails and its input pairs stand in the middle of their rows over its own trunks, which keep four free slots on each side, and in the tail and pair channels its source tracks keep an empty track's room on each side, with a quiet net between them, and lie nearest its input pairs. In the bus its two source tracks lie apart, each between static nets with two empty tracks' room on each side, and run only between their own verticals. Magic gives xgm1_source_p and xgm1_source_n 102 and 95 fF of wiring, down from 193 and 178 fF, of which 35 and 29 fF are the area of their own n-wells and only 2.4 fF lies between them. inp and inn carry 23 and 18 fF. With all four blocks extracted the core's bandwidth at ss_hot is 6.13 MHz, against 5.40 MHz before (`signoff sim signoff/onadem.toml core_ac --corner ss_hot`).
 
 sumnet is one row of eight 1/300 um res_high_po serpentines, all in one width and direction, between dummies. The order (xp-sp, yn-sn, xp-dp, yp-dn, xn-dn, yn-dp, xn-sn, yp-sp) gives each output's two resistors one centroid in the middle of the row, and gives s and d equal gains from Vx alone and from Vy alone under a linear gradient. Each channel of met3 tracks is closed by a vss track at both ends, so both nets of a pair carry the same wiring (14.8 to 15.3 fF on every port in `make extract`, runs/extract.log).
 

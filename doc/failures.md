@@ -271,4 +271,4 @@ Each failure below was met while the channel was brought up, the core drawn and 
 
 - Seen in `signoff sim signoff/onadem.toml core_ac --corner ss_hot` with all four blocks extracted: 5.40 MHz against 6.65 MHz with the filter from its schematic. Deleting every wiring capacitor on xgm1_source_p and xgm1_source_n in a scratch copy of the extraction gave 6.89 MHz.
 - Cause: gm1's input pair hangs on the core's output, in weak inversion with its bulk on its source. Its source follows the gate only while gm/C of the source node is well above the core's pole. Magic gave each source net 178 to 193 fF of wiring, from bus tracks across the whole filter (one beside the other), long tail and pair tracks from gm1 at the end of its rows, and trunks one slot from their neighbours.
-- Fix: the source tracks in the bus run only between their own verticals, apart and between static nets. gm1's tails and input pairs stand in the middle of their rows over its trunks, which keep free slots on each side, and its channel tracks lie nearest its devices. The source nets carry 103 and 95 fF, 35 and 29 fF of it their own n-wells, and the core reads 6.12 MHz at ss_hot (runs/filter_layout.log).
+- Fix: the source tracks in the bus run only between their own verticals, apart and between static nets. gm1's tails and input pairs stand in the middle of their rows over its trunks, which keep free slots on each side, and its channel tracks lie nearest its devices. The source nets carry 102 and 95 fF, 35 and 29 fF of it their own n-wells, and the core reads 6.13 MHz at ss_hot (runs/filter_layout.log).
