@@ -16,16 +16,16 @@ SHELL := /bin/bash
 # signoff/schematic.toml for the benches that read device internals.
 SIM_CONFIG := $(PYTHON) tools/sim_config.py
 
-.PHONY: sim model-check test unit schematic layout netlists layout-plot signoff extract crossings offset-split linearity-resistor-loads k-ibias datasheet sweep-linearity thd clean
+.PHONY: sim model-check test unit schematic layout layout-plot signoff extract crossings offset-split linearity-resistor-loads k-ibias datasheet sweep-linearity thd clean
 
 # WHOLE CHANNEL AT ONE POINT
-sim: netlists
+sim: layout
 	@mkdir -p build/sim
 	$(SIM_CONFIG) --corner sim:$(CORNER):$(VDD):$(TEMP):$(RES) --bench demod --out build/sim/sim.toml
 	signoff sim build/sim/sim.toml demod --corner sim
 
 # MODEL AGAINST TRANSISTORS AT ONE POINT
-model-check: netlists
+model-check: layout
 	@mkdir -p build/model_check
 	$(SIM_CONFIG) --corner model:$(CORNER):$(VDD):$(TEMP):$(RES) --bench model_check \
 		--out build/model_check/model_check.toml
@@ -33,7 +33,7 @@ model-check: netlists
 	@cat build/signoff/model_check.sim.model_check/spec/model_check/model/model_check.md
 
 # OWN TESTS, THEN SIGN-OFF
-test: unit netlists signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -55,20 +55,6 @@ layout:
 		$(PYTHON_EXE) layout/$$cell.py || exit 1; \
 	done
 
-# The filter reaches the channel's benches through its extraction with each serpentine's segments
-# merged into one resistor, since ngspice spends much of a transient on the kit's voltage-dependent
-# body of every segment (start-up at tt ran 22 s with the 161 segments and 12 s merged, 6 s with the
-# filter from its schematic, and settled at 156.8 and 157.1 us). The li joints' head resistance
-# (about 0.1 %) is dropped, and each joint's wiring moves to the resistor's nearer end. Each chain
-# keeps its end segments, and gm1's degeneration resistor stays as drawn, since its body
-# capacitance, which the kit's model puts at a device's ends, loads the core's output pole through
-# gm1's input pair (5.20 MHz at ss_hot merged, 5.40 MHz as drawn).
-netlists: layout
-	@mkdir -p build/extracted
-	signoff extract signoff/filter.toml filter
-	$(PYTHON) tools/merge_series.py build/extracted/filter.spice --keep xgm1_source_p \
-		--out build/extracted/filter_merged.spice
-
 # bias is twice as wide as it is high, the filter a little taller than wide, and so are their pictures
 layout-plot: layout
 	$(PYTHON_EXE) layout/render.py build/gds/mult_core.gds doc/mult_core_layout.png
@@ -76,7 +62,7 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/render.py build/gds/bias.gds doc/bias_layout.png --width 1000 --height 500
 	$(PYTHON_EXE) layout/render.py build/gds/filter.gds doc/filter_layout.png --width 660 --height 800
 
-signoff: schematic netlists
+signoff: schematic layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config -j $(JOBS) || exit 1; \
@@ -92,7 +78,7 @@ CROSSINGS := tt_res_low:tt:1.8:27:low tt_res_high:tt:1.8:27:high ss_res_low:ss:1
 TEMPERATURE_CORNERS := ss_cold_tc:ss:1.62:-20:high ss_hot_tc:ss:1.62:85:high ff_cold_tc:ff:1.98:-20:low \
 	ss_res_low_tc:ss:1.62:85:low
 
-crossings: netlists schematic
+crossings: layout schematic
 	@mkdir -p build/crossings runs
 	$(SIM_CONFIG) $(CROSSINGS:%=--corner %) --bench core_dc --bench core_ac --bench cmfb_loop \
 		--out build/crossings/crossings.toml
@@ -118,7 +104,7 @@ BIAS_NETS := ibias ibc ibf ref
 FILTER_NETS := inp inn midp midn outp outn sense1p sense1n sense2p sense2n
 FILTER_PAIRS := --pair inp inn --pair midp midn --pair outp outn --pair sense1p sense1n --pair sense2p sense2n
 
-extract: netlists schematic
+extract: layout schematic
 	@mkdir -p build/extract runs
 	signoff extract signoff/mult_core.toml mult_core
 	signoff extract signoff/sumnet.toml sumnet
@@ -187,7 +173,7 @@ linearity-resistor-loads:
 K_IBIAS_CORNERS := ibias_0u9:tt:1.8:27:ibias_ua=0.9 ibias_1u0:tt:1.8:27:ibias_ua=1.0 \
 	ibias_1u1:tt:1.8:27:ibias_ua=1.1
 
-k-ibias: netlists
+k-ibias: layout
 	@mkdir -p build/k_ibias runs
 	sed -e 's|^\.include bridge\.spice$$|.include ../../benches/bridge.spice|' \
 		-e 's|^\.include \.\./circuits/|.include ../../circuits/|' \
@@ -213,7 +199,7 @@ $(VENV)/bin/python:
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install -q matplotlib numpy
 
-datasheet: netlists schematic $(VENV)/bin/python
+datasheet: layout schematic $(VENV)/bin/python
 	@mkdir -p build/datasheet
 	{ cat signoff/onadem.toml && printf '%s\n' '' '[[bench]]' 'name = "datasheet_filter"' \
 		'deck = "benches/datasheet_filter.sp"' '' '[[bench]]' 'name = "datasheet_power"' \
@@ -237,7 +223,7 @@ $(RECORDS)/onadem_records.toml: signoff/onadem.toml
 	{ cat signoff/onadem.toml && printf '%s\n' '' '[[bench]]' 'name = "records_fit"' \
 		'command = "python3 tools/records.py fit"' 'cell = ["sumnet", "mult_core", "filter", "bias"]'; } > $@
 
-sweep-linearity: $(RECORDS)/onadem_records.toml netlists $(VENV)/bin/python
+sweep-linearity: $(RECORDS)/onadem_records.toml layout $(VENV)/bin/python
 	$(SIM_CONFIG) --config $< $(RECORD_CORNERS:%=--corner %) --bench core_dc --bench records_fit \
 		--out $(RECORDS)/records_linearity.toml
 	signoff sim $(RECORDS)/records_linearity.toml core_dc records_fit -j 3
@@ -245,7 +231,7 @@ sweep-linearity: $(RECORDS)/onadem_records.toml netlists $(VENV)/bin/python
 		--csv runs/sweep_linearity.csv
 	$(VENV)/bin/python tools/records_plots.py linearity runs/sweep_linearity.csv doc/sweep_linearity.png
 
-thd: $(RECORDS)/onadem_records.toml netlists $(VENV)/bin/python
+thd: $(RECORDS)/onadem_records.toml layout $(VENV)/bin/python
 	$(SIM_CONFIG) --config $< --corner tt:tt:1.8:27 --bench core_thd --bench records_fit \
 		--out $(RECORDS)/records_thd.toml
 	signoff sim $(RECORDS)/records_thd.toml core_thd records_fit -j 3

@@ -251,6 +251,8 @@ startup ff_cold: t_settle_us=159.3
 wake_held tt: t_settle_us=120.7
 wake_late tt: t_settle_us=151.3
 Not a sign-off. Schematic of filter; runs in build/signoff/x/spec
+noise tt: noise_uv_rms=140.0, density_10hz_uv_rthz=9.31
+noise ss_hot: noise_uv_rms=160.5, density_10hz_uv_rthz=10.35
 """
 
 
@@ -267,6 +269,7 @@ def test_drawing_table_ranges(tmp_path):
     assert "| offset sigma at tt, 30 samples (mV) | 5.89 | 6.42 |" in lines
     assert "| first CMFB loop phase margin (deg) | 73.2 to 73.3 | 71.0 to 73.3 |" in lines
     assert "| power-down current (nA) | 0.180 to 0.390 | 0.180 to 0.390 |" in lines
+    assert "| noise density at 10 Hz, schematic (uV/rtHz) | 9.31 to 10.35 | 9.31 to 10.35 |" in lines
 
 
 def test_drawing_table_takes_corners_in_either_order(tmp_path):

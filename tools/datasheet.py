@@ -321,7 +321,9 @@ DRAWING_FIGURES = (("offset", "vos_mv_sigma", "offset sigma at tt, 30 samples (m
                    ("startup", "t_settle_us", "start-up (us)", "{:.0f}"),
                    ("wake_held", "t_settle_us", "wake-up, ibias held (us)", "{:.0f}"),
                    ("wake_late", "t_settle_us", "wake-up, ibias after en (us)", "{:.0f}"),
-                   ("powerdown", "ivdd_na", "power-down current (nA)", "{:.3f}"))
+                   ("powerdown", "ivdd_na", "power-down current (nA)", "{:.3f}"),
+                   ("noise", "noise_uv_rms", "output noise, 1 Hz to 5 kHz, schematic (uV rms)", "{:.0f}"),
+                   ("noise", "density_10hz_uv_rthz", "noise density at 10 Hz, schematic (uV/rtHz)", "{:.2f}"))
 
 
 def drawing_table(before, after):
@@ -503,6 +505,7 @@ def generate(args):
         block_rows[cell] = spec_rows(root / f"signoff/{cell}.toml", root / f"build/signoff/{cell}/spec", root)
         areas[cell] = block_area(root / f"build/signoff/{cell}/report.json", cell)
     powerdown_lines = powerdown_table(root / "build/signoff/onadem/spec")
+    drawing_lines = drawing_table(runs / "filter_schematic.log", runs / "filter_extracted.log")
     k_points, k_exponent = k_ibias(runs / "k_ibias.log")
     diagram, ports = readme_parts(root / "README.md")
 
@@ -603,6 +606,16 @@ def generate(args):
          "replica, the mirrors and the loads, so what is left is leakage. The wake-up rows above count settling in the "
          "start-up windows from en rising, with ibias present all along (wake_held) and with ibias "
          "arriving 30 us after en (wake_late).", ""])
+
+    add(["## The filter before and after drawing", "",
+         "The filter is the last block drawn. The figures that its drawing can move were run with the same "
+         "commands before it was drawn, with the filter from its schematic (runs/filter_schematic.log), and "
+         "after, with its extraction (runs/filter_extracted.log). sumnet, mult_core and bias are extracted in "
+         "both. Each cell gives the range over the corners of the run, tt alone for the offset. The noise "
+         "bench runs on the schematic of every block (signoff/schematic.toml) in both records, so only the "
+         "filter's schematic changes that came with the drawing reach it.", ""])
+    add(drawing_lines)
+    add([""])
 
     add(["## Power", "",
          f"The supply current of each block was taken at tt, 1.8 V, 27 C with in-phase 200 mV 100 kHz "

@@ -22,7 +22,7 @@ With en low the channel powers down. bias opens its reference switch, pulls the 
 
 ## Results
 
-sumnet, mult_core and bias are drawn (see Layout below), and every bench of signoff/onadem.toml simulates their Magic extractions (wiring capacitance, no wire resistance) with the filter from its schematic. The figures come from `signoff run signoff/onadem.toml` at the four locked corners unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -20 C, low R and C). signoff's own table calls these rows met on the schematic, since the filter is not drawn, and its netlists hold the three extractions. The project rows headroom, mirror_pm, servo_pm, output_noise and noise_10hz read device internals, route resistors or resistor terminals inside the filter, so they run in signoff/schematic.toml on the schematic copy of every block, which carries the extracted wiring of the core as wire loads (tools/loop_route.py). core_peaking on the extraction stands for the mirror and servo loops' stability there. The power-down and wake-up rows are the project's own, beyond the specification.
+All four blocks are drawn (see Layout below), and every bench of signoff/onadem.toml simulates their Magic extractions (wiring capacitance, no wire resistance). The figures come from `signoff run signoff/onadem.toml` at the four locked corners unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -20 C, low R and C). The project rows headroom, mirror_pm, servo_pm, output_noise and noise_10hz read device internals, route resistors or resistor terminals inside the filter, so they run in signoff/schematic.toml on the schematic copy of every block, which carries the extracted wiring of the core as wire loads (tools/loop_route.py). core_peaking on the extraction stands for the mirror and servo loops' stability there, and cmfb_pm breaks each CMFB loop at a drawn 10k resistor in its sense path, whose ends are labelled. The power-down and wake-up rows are the project's own, beyond the specification.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -138,15 +138,15 @@ k is defined through the bench bridge, with 10 kOhm of source per x wire and 1 k
 make sim                                 # whole channel at tt, 1.8 V, 27 C
 make sim CORNER=ss VDD=1.62 TEMP=-20     # any process, supply and temperature
 make test                                # own tests, the drawn core, then signoff run on every configuration in signoff/
-make layout                              # build/gds/ for sumnet, mult_core and bias
-make extract                             # extracted core against the schematic, wiring of every drawn block, runs/extract.log
+make layout                              # build/gds/ for sumnet, mult_core, bias and filter
+make extract                             # extracted core and filter against their schematics, wiring of every drawn block, runs/extract.log
 make model-check CORNER=ff               # model against transistors at one point
 make sweep-linearity                     # linearity record on the model, runs/sweep_linearity.csv
 make thd                                 # THD record on the model, runs/thd.csv
 make datasheet                           # doc/datasheet.md from the last signoff run and runs/
 ```
 
-`make sim` prints the demodulated output, its 200 kHz residue and the supply power. Every make target simulates what CI judges, so sumnet, mult_core and bias come from their extractions wherever signoff/onadem.toml is used. The longer runs outside CI write runs/: `make crossings` (the resistor and supply crossings, and the filter with its resistor temperature coefficient), `make offset-split`, `make linearity-resistor-loads`, `make k-ibias` and `make extract`. `make layout-plot` draws one picture a drawn block into doc/ from the GDS.
+`make sim` prints the demodulated output, its 200 kHz residue and the supply power. Every make target simulates what CI judges, so all four blocks come from their extractions wherever signoff/onadem.toml is used, except where the filter's resistor temperature coefficient is applied, which reaches only its schematic. The longer runs outside CI write runs/: `make crossings` (the resistor and supply crossings, and the filter with its resistor temperature coefficient), `make offset-split`, `make linearity-resistor-loads`, `make k-ibias` and `make extract`. `make layout-plot` draws one picture a drawn block into doc/ from the GDS.
 
 The project needs `signoff`, the sign-off command, with ngspice, Icarus Verilog, Magic, Netgen, KLayout with its Python module ($PYTHON_EXE), Python 3 with NumPy and pytest, and the SKY130 PDK under PDK_ROOT. .ci/run installs what is missing and calls `make test`. Only SIGNOFF PASS on the last line of `signoff run` is signed off. SIGNOFF OPEN means that every failing item is on the pending list.
 
@@ -157,7 +157,7 @@ The project needs `signoff`, the sign-off command, with ngspice, Icarus Verilog,
 | circuits/ | one subcircuit file a block, and channel.spice above them |
 | benches/ | ngspice decks, the bench bridge and the start-up windows |
 | model/ | the SystemVerilog model and its Icarus testbench |
-| layout/ | the klayout.db scripts that draw sumnet, mult_core and bias, their shared device pieces, and the GDS renderer |
+| layout/ | the klayout.db scripts that draw sumnet, mult_core, bias and filter (its MOS part in filter_mos.py), their shared device pieces, and the GDS renderer |
 | tools/ | figure extraction, configuration and deck generators, the schematic copy with route resistors and wire loads |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | unit tests, their input cases and the planted faults |

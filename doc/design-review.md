@@ -2,7 +2,7 @@
 
 The plan was reviewed before any circuit was designed, by reading and hand calculation against the specification and the device look-ups (R1 to R9). A second reading of the same plan added C1 to C3. After the first channel landed, the plan to close the corners, draw the core and build the model was reviewed against the landed files (D1 to D5). A third reading, of the plan for the power-down mode, the noise, k and the drawing of the other blocks, added E1 to E5. Each case below held for the plan as it stood, and the plan now carries its fix.
 
-sumnet, mult_core and bias are drawn, and unless a row says otherwise each figure comes from `signoff run signoff/onadem.toml` at the four locked corners (tt, ss_cold, ss_hot, ff_cold), which simulates their extractions with the filter from its schematic. The rows headroom, mirror_pm, servo_pm, output_noise and noise_10hz come from `signoff/schematic.toml` at the same corners, on the schematic copy with the core's extracted wiring as wire loads.
+All four blocks are drawn. The E3 row gives its figures from `signoff run signoff/onadem.toml` with the four extractions. The other rows give their figures from the run before the filter was drawn, which simulated the extractions of sumnet, mult_core and bias with the filter from its schematic, at the four locked corners (tt, ss_cold, ss_hot, ff_cold) unless a row says otherwise. The README's results table gives every locked row again from the run with all four extractions. The rows headroom, mirror_pm, servo_pm, output_noise and noise_10hz come from `signoff/schematic.toml` at the same corners, on the schematic copy with the core's extracted wiring as wire loads.
 
 | Case | Failing case | Severity | Fix | Covering run | Result now |
 |---|---|---|---|---|---|

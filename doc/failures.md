@@ -272,3 +272,16 @@ Each failure below was met while the channel was brought up, the core drawn and 
 - Seen in `signoff sim signoff/onadem.toml core_ac --corner ss_hot` with all four blocks extracted: 5.40 MHz against 6.65 MHz with the filter from its schematic. Deleting every wiring capacitor on xgm1_source_p and xgm1_source_n in a scratch copy of the extraction gave 6.89 MHz.
 - Cause: gm1's input pair hangs on the core's output, in weak inversion with its bulk on its source. Its source follows the gate only while gm/C of the source node is well above the core's pole. Magic gave each source net 178 to 193 fF of wiring, from bus tracks across the whole filter (one beside the other), long tail and pair tracks from gm1 at the end of its rows, and trunks one slot from their neighbours.
 - Fix: the source tracks in the bus run only between their own verticals, apart and between static nets. gm1's tails and input pairs stand in the middle of their rows over its trunks, which keep free slots on each side, and its channel tracks lie nearest its devices. The source nets carry 102 and 95 fF, 35 and 29 fF of it their own n-wells, and the core reads 6.13 MHz at ss_hot (runs/filter_layout.log).
+
+## Core bandwidth of 3.73 MHz with the filter's inputs on the bus
+
+- Seen in the first `signoff run signoff/onadem.toml` with the filter's layout key: the core's bandwidth at ss_hot read 3.73 MHz against the 5 MHz limit (6.65 MHz with the filter from its schematic).
+- Cause: inp and inn each came down a met4 trunk into a track of the bus, side by side along the filter's whole width, so each carried about 120 fF, 44 fF of it between the two. The core's outputs swing in antiphase, so that coupling counts twice, and their pole sets the bandwidth.
+- Fix: inp and inn stay on their short tracks under gm1's input pairs, labelled there, with no trunk and no bus track. That left 27 and 20 fF and 5.40 MHz, and the source wiring above took it to 6.13 MHz.
+
+## Channel benches five times slower on the extracted filter
+
+- Seen in the first `signoff run signoff/onadem.toml` with the filter's layout key: demod at tt took 8 minutes against about 90 s before, and model_check passed 15 of its 20 minutes with its channel runs unfinished, with every core busy.
+- Cause: Magic extracts each res_xhigh_po serpentine segment by segment (161 segments against 8 resistors in the schematic), and the kit's model gives every segment a voltage-dependent body that ngspice evaluates at every step. The wiring capacitors cost nothing measurable (start-up at tt took the same time without them), while linear resistors in place of the segments halved it.
+- Tried: merging the segments of each serpentine into one resistor in a copy of Magic's netlist, given to the benches through the extracted key of the filter's cell. Start-up at tt took 17 s against 32 s, and core_dc 87 s against 333 s, but the merged resistors overflowed in ngspice's Newton steps ("out of range for ^" in the kit's body expression) in model_check's DC grid at tt, and, with the end segments kept apart, in core_dc at every corner and in one offset sample. Magic's own netlist ran the same decks with no error. Every point of those DC sweeps starts over with gmin stepping under the kit's HSPICE compatibility (162 points in core_dc at tt with the filter from its schematic as well), which is where the wild Newton steps come from.
+- Fix: the channel's benches simulate Magic's netlist as extracted, and the longer runs are accepted. model_check's time-out is 45 minutes, since its DC grid alone took 11 minutes on one core at tt (runs/filter_extracted.log gives the full run's time).
