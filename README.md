@@ -28,20 +28,20 @@ All four blocks are drawn (see Layout below), and every bench of signoff/onadem.
 |---|---|---|---|---|---|---|
 | k (1/V), extracted | 2.8 to 5.2 | 3.79 | 3.56 | 3.75 | 4.11 | met |
 | linearity (% FS), extracted | at most 3 | 0.84 | 0.29 | 0.67 | 2.05 | met |
-| bandwidth (MHz), extracted | at least 5, ss_hot |  |  | 6.65 |  | met |
-| core peaking (dB), extracted | at most 1 | 0.04 | 0.01 | 0.03 | 0.05 | met |
-| demodulated output (mV), extracted | 56 to 104 | 75.6 | 71.0 | 74.5 | 81.9 | met |
-| residue (dB below FS), extracted | at least 50 | 70.5 | 74.7 | 74.5 | 65.6 | met |
+| bandwidth (MHz), extracted | at least 5, ss_hot |  |  | 6.13 |  | met |
+| core peaking (dB), extracted | at most 1 | 0.06 | 0.02 | 0.04 | 0.09 | met |
+| demodulated output (mV), extracted | 56 to 104 | 75.6 | 70.9 | 74.4 | 81.8 | met |
+| residue (dB below FS), extracted | at least 50 | 73.7 | 78.9 | 79.2 | 68.1 | met |
 | power (uW), extracted | at most 60, tt | 56.0 |  |  |  | met |
-| offset sigma (mV), extracted | at most 10, tt, 30 samples | 5.95 |  |  |  | met |
-| CMFB phase margin (deg), extracted | at least 45 | 73.3 | 76.2 | 73.8 | 73.1 | met |
-| start-up (us), extracted | at most 300 | 151 | 158 | 140 | 159 | met |
-| model against transistors (% FS) | at most 3 | 0.070 | 0.054 | 0.165 | 0.154 | met |
+| offset sigma (mV), extracted | at most 10, tt, 30 samples | 7.25 |  |  |  | met |
+| CMFB phase margin (deg), extracted | at least 45 | 73.3 | 76.2 | 73.7 | 73.4 | met |
+| start-up (us), extracted | at most 300 | 157 | 166 | 145 | 166 | met |
+| model against transistors (% FS), extracted | at most 3 | 0.092 | 0.035 | 0.143 | 0.218 | met |
 | THD (%), stretch, extracted | at most 1, tt | 0.59 |  |  |  | met |
-| quadrature (%), stretch, extracted | at most 2 | 0.080 | 0.079 | 0.068 | 0.062 | met |
-| power-down current (nA), project, extracted | at most 20, tt (other corners printed) | 0.19 | 0.34 | 0.39 | 0.24 | met |
-| wake-up, ibias held (us), project, extracted | at most 300 | 121 | 128 | 110 | 129 | met |
-| wake-up, ibias after en (us), project, extracted | at most 300 | 151 | 159 | 141 | 160 | met |
+| quadrature (%), stretch, extracted | at most 2 | 0.071 | 0.072 | 0.063 | 0.049 | met |
+| power-down current (nA), project, extracted | at most 20, tt (other corners printed) | 0.27 | 0.18 | 0.19 | 0.30 | met |
+| wake-up, ibias held (us), project, extracted | at most 300 | 128 | 137 | 116 | 137 | met |
+| wake-up, ibias after en (us), project, extracted | at most 300 | 158 | 168 | 147 | 167 | met |
 | headroom (mV), project, schematic | at least 50 | 96.5 | 122 | 63.7 | 85.9 | met |
 | mirror loop phase margin (deg), project, schematic | at least 60 | 67.5 | 69.3 | 72.3 | 62.6 | met |
 | servo loop phase margin (deg), project, schematic | at least 60 | 69.2 | 71.1 | 77.4 | 72.5 | met |
@@ -50,7 +50,7 @@ All four blocks are drawn (see Layout below), and every bench of signoff/onadem.
 
 signoff/onadem.toml ends SIGNOFF PASS with every row met and 4 of 4 planted faults caught, and signoff/schematic.toml ends SIGNOFF OPEN on noise_10hz alone. The core gives 8.2 uV/rtHz of the 9.31 at 10 Hz by itself (its squarers and mirror inputs), so no filter sizing reaches the goal. The sizing attempts are in doc/failures.md, and the row stands in signoff/pending, which CI prints. The offset sigma is an estimate from 30 fixed-seed samples: it read 8.16 mV before the core's four pull-downs were added and 5.95 mV after, because the added devices change the draw, so about 2 mV of its 4 mV margin is sampling spread.
 
-The datasheet, doc/datasheet.md (`make datasheet`), gives every row with its margin, the power-down state, the power by block, the source-loading law, k against the bias current, the noise split and the main curves. `make crossings` (runs/crossings.log, sumnet, mult_core and bias extracted, the loop margins and headroom on the schematic copy) meets every row at tt with low and with high resistors, at ss, 1.62 V, 85 C with low resistors, at ff, 1.98 V, -20 C with high resistors and at ff, 1.62 V, 85 C: linearity at most 2.01 % FS, k 3.19 to 4.40, bandwidth at least 6.80 MHz, mirror loop margin at least 62.9 degrees and headroom at least 56.7 mV. With the filter's resistor temperature coefficient applied as well, the locked corners and ss, 1.62 V, 85 C with low resistors keep at least 53.0 mV of headroom. `make k-ibias` (runs/k_ibias.log, three blocks extracted) gives k of 4.19, 3.79 and 3.47 at tt with ibias at 0.9, 1.0 and 1.1 uA, so k goes about as 1/ibias, and an ibias referenced to res_high_po would cancel the resistor corner in I_ref R_b.
+The datasheet, doc/datasheet.md (`make datasheet`), gives every row with its margin, the power-down state, the power by block, the source-loading law, k against the bias current, the noise split and the main curves. `make crossings` (runs/crossings.log, run before the filter was drawn, so with sumnet, mult_core and bias extracted and the filter from its schematic, the loop margins and headroom on the schematic copy) meets every row at tt with low and with high resistors, at ss, 1.62 V, 85 C with low resistors, at ff, 1.98 V, -20 C with high resistors and at ff, 1.62 V, 85 C: linearity at most 2.01 % FS, k 3.19 to 4.40, bandwidth at least 6.80 MHz, mirror loop margin at least 62.9 degrees and headroom at least 56.7 mV. With the filter's resistor temperature coefficient applied as well, the locked corners and ss, 1.62 V, 85 C with low resistors keep at least 53.0 mV of headroom. `make k-ibias` (runs/k_ibias.log, three blocks extracted) gives k of 4.19, 3.79 and 3.47 at tt with ibias at 0.9, 1.0 and 1.1 uA, so k goes about as 1/ibias, and an ibias referenced to res_high_po would cancel the resistor corner in I_ref R_b.
 
 ## Layout
 
