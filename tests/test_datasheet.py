@@ -60,6 +60,12 @@ def test_netlist_label_drawn(tmp_path):
     assert table["model"]["source"] == datasheet.MODEL
 
 
+def test_netlist_label_every_block_drawn():
+    spec = {"figure": "core_dc.k"}
+    assert datasheet.source(spec, "configured", True) == datasheet.EXTRACTED
+    assert datasheet.source(spec, "schematic", False) == datasheet.SCHEMATIC
+
+
 def test_netlist_label_schematic(tmp_path):
     table = rows(tmp_path, drawn=False)
     assert table["k"]["source"] == datasheet.SCHEMATIC
@@ -251,7 +257,7 @@ startup ff_cold: t_settle_us=159.3
 wake_held tt: t_settle_us=120.7
 wake_late tt: t_settle_us=151.3
 Not a sign-off. Schematic of filter; runs in build/signoff/x/spec
-noise tt: noise_uv_rms=140.0, density_10hz_uv_rthz=9.31
+noise tt: noise_uv_rms=140.0, density_10hz_uv_rthz=9.31, core_uv_rms=85.3 and 9 more
 noise ss_hot: noise_uv_rms=160.5, density_10hz_uv_rthz=10.35
 """
 
@@ -326,3 +332,9 @@ def test_extract_tables_needs_both_sides(tmp_path):
     path.write_text(EXTRACT_LOG.replace("bw_mhz=6.65", "bw_mhz=6.6x"))
     with pytest.raises(DatasheetError, match="not a number"):
         datasheet.extract_tables(path)
+
+
+def test_drawing_table_refuses_an_abbreviation_mid_line(tmp_path):
+    garbled = DRAWING_LOG.replace("startup tt: t_settle_us=150.8", "startup tt: t_settle_us=150.8 and 2 more, x=1")
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.drawing_table(*drawing_logs(tmp_path, garbled))

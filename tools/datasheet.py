@@ -25,7 +25,7 @@ K_IBIAS = ("ibias_0u9", "ibias_1u0", "ibias_1u1")  # corners of make k-ibias, 0.
 
 EXTRACTED = "extracted"
 SCHEMATIC = "schematic"
-MODEL = "model against extracted core"
+MODEL = "model against extracted blocks"
 
 
 class DatasheetError(Exception):
@@ -130,7 +130,8 @@ def read_log(path):
         if not match:
             continue
         figures = {}
-        for field in match[3].split(", "):
+        # signoff sim prints only the first figures of a long record, ending the line with "and N more"
+        for field in re.sub(r" and \d+ more$", "", match[3]).split(", "):
             name, equals, text = field.partition("=")
             if not equals:
                 raise DatasheetError(f"{path}: garbled figure '{field}'")
@@ -188,7 +189,8 @@ def limit_text(spec):
 def source(spec, netlist, drawn):
     if spec["figure"].startswith("model_check."):
         return MODEL
-    if netlist == "layout" or (netlist == "schematic" and drawn):
+    # signoff names the netlist "configured" once every block comes from its extraction
+    if netlist in ("layout", "configured") or (netlist == "schematic" and drawn):
         return EXTRACTED
     return SCHEMATIC
 
@@ -646,8 +648,8 @@ def generate(args):
          "core with its extracted wiring as wire loads).", ""])
 
     add(["## Curves", "",
-         f"Every curve is from {run_note}, which simulates its benches at tt, 1.8 V, 27 C on the extracted "
-         f"core (`signoff sim build/datasheet/datasheet.toml {' '.join(CURVE_BENCHES)} --corner tt`, "
+         f"Every curve is from {run_note}, which simulates its benches at tt, 1.8 V, 27 C on the four "
+         f"extractions (`signoff sim build/datasheet/datasheet.toml {' '.join(CURVE_BENCHES)} --corner tt`, "
          "where the configuration is signoff/onadem.toml with the two datasheet benches added).", ""])
     add(["### DC transfer", "",
          "Differential core output against Vx at nine levels of Vy from -200 mV to 200 mV "

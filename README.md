@@ -48,7 +48,18 @@ All four blocks are drawn (see Layout below), and every bench of signoff/onadem.
 | output noise, 1 Hz to 5 kHz (uV rms), project, schematic | at most 170 | 140 | 142 | 160 | 123 | met |
 | noise density at 10 Hz (uV/rtHz), project goal, schematic | at most 6, tt | 9.31 |  |  |  | open |
 
-signoff/onadem.toml ends SIGNOFF PASS with every row met and 4 of 4 planted faults caught, and signoff/schematic.toml ends SIGNOFF OPEN on noise_10hz alone. The core gives 8.2 uV/rtHz of the 9.31 at 10 Hz by itself (its squarers and mirror inputs), so no filter sizing reaches the goal. The sizing attempts are in doc/failures.md, and the row stands in signoff/pending, which CI prints. The offset sigma is an estimate from 30 fixed-seed samples: it read 8.16 mV before the core's four pull-downs were added and 5.95 mV after, because the added devices change the draw, so about 2 mV of its 4 mV margin is sampling spread.
+signoff/onadem.toml ends SIGNOFF PASS with every row met on the four extractions and 4 of 4 planted faults caught, signoff/filter.toml ends SIGNOFF PASS (runs/filter_layout.log), and signoff/schematic.toml ends SIGNOFF OPEN on noise_10hz alone (runs/filter_extracted.log). The core gives 8.2 uV/rtHz of the 9.31 at 10 Hz by itself (its squarers and mirror inputs), so no filter sizing reaches the goal. The sizing attempts are in doc/failures.md, and the row stands in signoff/pending, which CI prints.
+
+Drawing the filter moved the figures below. The offset, CMFB, start-up, power-down and noise figures were run with the same commands before and after (runs/filter_schematic.log, runs/filter_extracted.log), and the bandwidth and residue before are from the last full `signoff run` with the filter from its schematic, at a774547. The core's bandwidth at ss_hot fell from 6.65 to 6.13 MHz, since gm1's input pair hangs on the core's output and its source nets carry about 100 fF of wiring and well (doc/failures.md). The offset sigma rose from 5.89 to 7.25 mV. It is an estimate from 30 fixed-seed samples, and the extraction draws a mismatch for every finger of the filter where the schematic drew one a device, so the draw itself changed. The residue at tt rose from 70.5 to 73.7 dB. The extracted filter's f0 sits about 3 % lower, which explains only 0.6 dB of that, and the rest was not traced. Start-up and wake-up take 5 to 8 us longer, and the power-down current stays between 0.18 and 0.30 nA. A whole `signoff run signoff/onadem.toml` now takes about 55 minutes on eight cores, where the whole CI took under 9 minutes before, since the kit's model gives each of the filter's 161 extracted res_xhigh_po segments a voltage-dependent body (doc/failures.md).
+
+| Figure | Filter from its schematic | Filter extracted |
+|---|---|---|
+| offset sigma at tt, 30 samples (mV) | 5.89 | 7.25 |
+| CMFB phase margins over the corners (deg) | 73.2 to 79.5 | 73.3 to 78.8 |
+| core bandwidth at ss_hot (MHz) | 6.65 | 6.13 |
+| start-up (us) | 140 to 159 | 145 to 166 |
+| power-down current (nA) | 0.18 to 0.39 | 0.18 to 0.30 |
+| output noise, schematic configuration (uV rms) | 123 to 160 | 123 to 160 |
 
 The datasheet, doc/datasheet.md (`make datasheet`), gives every row with its margin, the power-down state, the power by block, the source-loading law, k against the bias current, the noise split and the main curves. `make crossings` (runs/crossings.log, run before the filter was drawn, so with sumnet, mult_core and bias extracted and the filter from its schematic, the loop margins and headroom on the schematic copy) meets every row at tt with low and with high resistors, at ss, 1.62 V, 85 C with low resistors, at ff, 1.98 V, -20 C with high resistors and at ff, 1.62 V, 85 C: linearity at most 2.01 % FS, k 3.19 to 4.40, bandwidth at least 6.80 MHz, mirror loop margin at least 62.9 degrees and headroom at least 56.7 mV. With the filter's resistor temperature coefficient applied as well, the locked corners and ss, 1.62 V, 85 C with low resistors keep at least 53.0 mV of headroom. `make k-ibias` (runs/k_ibias.log, three blocks extracted) gives k of 4.19, 3.79 and 3.47 at tt with ibias at 0.9, 1.0 and 1.1 uA, so k goes about as 1/ibias, and an ibias referenced to res_high_po would cancel the resistor corner in I_ref R_b.
 
@@ -130,7 +141,7 @@ The long records run on the model. `make sweep-linearity` steps Vx and Vy over +
 | en | in | vss or vdd | high runs the channel; low powers it down, with outp and outn clamped to vss |
 | vdd, vss | supply | 1.62 V to 1.98 V | |
 
-k is defined through the bench bridge, with 10 kOhm of source per x wire and 1 kOhm per y wire. The sumnet then keeps about 0.90 of the pin gain, and core_dc also prints k at the pins (k_pin, 4.22 at tt, three blocks extracted, signoff run) and with no source resistance (k_rs0).
+k is defined through the bench bridge, with 10 kOhm of source per x wire and 1 kOhm per y wire. The sumnet then keeps about 0.90 of the pin gain, and core_dc also prints k at the pins (k_pin, 4.22 at tt, four blocks extracted, signoff run) and with no source resistance (k_rs0).
 
 ## Use
 

@@ -41,38 +41,38 @@ All rows below define k through the bench bridge, Rs = 10 kOhm and Rr = 1 kOhm, 
 | ss_hot | 3.745 | 4.104 | 4.112 | 0.911 |
 | ff_cold | 4.107 | 4.652 | 4.686 | 0.876 |
 
-The figures come from core_dc in the last `signoff run signoff/onadem.toml`, with sumnet, mult_core and bias extracted.
+The figures come from core_dc in the last `signoff run signoff/onadem.toml`, with all four blocks extracted.
 
-k follows the bias current inversely, because the loads' overdrive is set by I_ref R_b. At tt (`make k-ibias`, runs/k_ibias.log, core_dc with sumnet, mult_core and bias extracted) k is 4.19, 3.79 and 3.47 1/V at 0.9, 1.0 and 1.1 uA, about I^-0.94, with linearity 1.62, 0.84 and 0.46 % FS. An ibias derived from a voltage across res_high_po moves inversely with the sheet resistance, so I_ref R_b, and with it k, no longer follows the resistor corner.
+k follows the bias current inversely, because the loads' overdrive is set by I_ref R_b. At tt (`make k-ibias`, runs/k_ibias.log, core_dc on the blocks named in that record) k is 4.19, 3.79 and 3.47 1/V at 0.9, 1.0 and 1.1 uA, about I^-0.94, with linearity 1.62, 0.84 and 0.46 % FS. An ibias derived from a voltage across res_high_po moves inversely with the sheet resistance, so I_ref R_b, and with it k, no longer follows the resistor corner.
 
 ## Results
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -20 C, low R and C). Each cell gives the value and, in parentheses, its margin to the limit in the row's unit. Rows marked extracted simulate the Magic extractions of sumnet, mult_core and bias with the filter from its schematic. signoff's own table calls them met on the schematic, because the filter is not drawn. Rows marked schematic read device internals and run on the schematic of every block (signoff/schematic.toml), with the core's extracted wiring as wire loads.
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -20 C, low R and C). Each cell gives the value and, in parentheses, its margin to the limit in the row's unit. Rows marked extracted simulate the Magic extractions of all four blocks (wiring capacitance, no wire resistance). Rows marked schematic read device internals and run on the schematic of every block (signoff/schematic.toml), with the core's extracted wiring as wire loads.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | Conversion constant k at DC (4 1/V +-30%) | 1/V | 2.8 to 5.2 | 3.79 (+0.991) | 3.56 (+0.756) | 3.75 (+0.945) | 4.11 (+1.09) | extracted | met |
 | DC linearity error over Vx and Vy in +-200 mV | % FS | at most 3 | 0.843 (+2.16) | 0.291 (+2.71) | 0.669 (+2.33) | 2.05 (+0.949) | extracted | met |
-| Core -3 dB bandwidth from Vx, Vy at 200 mV, loaded by the filter | MHz | at least 5 |  |  | 6.65 (+1.65) |  | extracted | met |
-| Core response peaking above its low-frequency gain (stability of its local loops) | dB | at most 1 | 0.0412 (+0.959) | 0.0136 (+0.986) | 0.0318 (+0.968) | 0.0510 (+0.949) | extracted | met |
+| Core -3 dB bandwidth from Vx, Vy at 200 mV, loaded by the filter | MHz | at least 5 |  |  | 6.13 (+1.13) |  | extracted | met |
+| Core response peaking above its low-frequency gain (stability of its local loops) | dB | at most 1 | 0.0625 (+0.938) | 0.0217 (+0.978) | 0.0411 (+0.959) | 0.0867 (+0.913) | extracted | met |
 | Demodulated DC output, in-phase 200 mV 100 kHz sines, at typical | mV | 56 to 104 | 75.6 (+19.6) |  |  |  | extracted | met |
-| Demodulated DC output, in-phase 200 mV 100 kHz sines | mV | 56 to 104 | 75.6 (+19.6) | 71.0 (+15.0) | 74.5 (+18.5) | 81.9 (+22.1) | extracted | met |
-| Settled 200 kHz residue at the output, in-phase 200 mV 100 kHz sines | dB below FS | at least 50 | 70.5 (+20.5) | 74.7 (+24.7) | 74.5 (+24.5) | 65.6 (+15.6) | extracted | met |
-| Total power from VDD, bias reference included | uW | at most 60 | 56.0 (+3.95) |  |  |  | extracted | met |
-| Output offset sigma, untrimmed, fixed-seed mismatch at typical | mV | at most 10 | 5.95 (+4.05), sigma of 30 samples |  |  |  | extracted | met |
-| Phase margin of each filter common-mode feedback loop | deg | at least 45 | 73.3 (+28.3) | 76.2 (+31.2) | 73.8 (+28.8) | 73.1 (+28.1) | extracted | met |
-| Settling of bias, core and filter nodes after a 10 us supply ramp | us | at most 300 | 151 (+149) | 158 (+142) | 140 (+160) | 159 (+141) | extracted | met |
-| Model against transistors, demodulated DC output at five Vx amplitudes from 40 to 200 mV | % FS | at most 3 | 0.0702 (+2.93) | 0.0545 (+2.95) | 0.165 (+2.84) | 0.154 (+2.85) | model against extracted core | met |
-| THD at the core output, Vx 400 mVpp at 100 kHz, Vy 200 mV DC (stretch) | % | at most 1 | 0.586 (+0.414) |  |  |  | extracted | met |
-| Output with a quadrature reference, as a share of the in-phase output (stretch) | % | at most 2 | 0.0802 (+1.92) | 0.0789 (+1.92) | 0.0682 (+1.93) | 0.0623 (+1.94) | extracted | met |
-| Channel vdd current with en low, ibias from a PMOS mirror on its own supply, mean of the last 0.5 ms of 5 ms | nA | at most 20 | 0.185 (+19.8) |  |  |  | extracted | met |
-| The power-down current at every locked corner, printed beside the typical row (stretch) | nA | at most 20 | 0.185 (+19.8) | 0.335 (+19.7) | 0.386 (+19.6) | 0.237 (+19.8) | extracted | met |
-| Settling after en rises from 1 ms of power-down, supply and ibias up all along, in the start-up windows | us | at most 300 | 121 (+179) | 128 (+172) | 110 (+190) | 129 (+171) | extracted | met |
-| Settling after en rises from 1 ms of power-down, ibias arriving 30 us after en, in the start-up windows | us | at most 300 | 151 (+149) | 159 (+141) | 141 (+159) | 160 (+140) | extracted | met |
+| Demodulated DC output, in-phase 200 mV 100 kHz sines | mV | 56 to 104 | 75.6 (+19.6) | 70.9 (+14.9) | 74.4 (+18.4) | 81.8 (+22.2) | extracted | met |
+| Settled 200 kHz residue at the output, in-phase 200 mV 100 kHz sines | dB below FS | at least 50 | 73.7 (+23.7) | 78.9 (+28.9) | 79.2 (+29.2) | 68.1 (+18.1) | extracted | met |
+| Total power from VDD, bias reference included | uW | at most 60 | 56.0 (+4.00) |  |  |  | extracted | met |
+| Output offset sigma, untrimmed, fixed-seed mismatch at typical | mV | at most 10 | 7.25 (+2.75), sigma of 30 samples |  |  |  | extracted | met |
+| Phase margin of each filter common-mode feedback loop | deg | at least 45 | 73.3 (+28.3) | 76.2 (+31.2) | 73.7 (+28.7) | 73.4 (+28.4) | extracted | met |
+| Settling of bias, core and filter nodes after a 10 us supply ramp | us | at most 300 | 157 (+143) | 166 (+134) | 145 (+155) | 166 (+134) | extracted | met |
+| Model against transistors, demodulated DC output at five Vx amplitudes from 40 to 200 mV | % FS | at most 3 | 0.0920 (+2.91) | 0.0348 (+2.97) | 0.143 (+2.86) | 0.218 (+2.78) | model against extracted blocks | met |
+| THD at the core output, Vx 400 mVpp at 100 kHz, Vy 200 mV DC (stretch) | % | at most 1 | 0.589 (+0.411) |  |  |  | extracted | met |
+| Output with a quadrature reference, as a share of the in-phase output (stretch) | % | at most 2 | 0.0712 (+1.93) | 0.0716 (+1.93) | 0.0627 (+1.94) | 0.0487 (+1.95) | extracted | met |
+| Channel vdd current with en low, ibias from a PMOS mirror on its own supply, mean of the last 0.5 ms of 5 ms | nA | at most 20 | 0.266 (+19.7) |  |  |  | extracted | met |
+| The power-down current at every locked corner, printed beside the typical row (stretch) | nA | at most 20 | 0.266 (+19.7) | 0.179 (+19.8) | 0.185 (+19.8) | 0.302 (+19.7) | extracted | met |
+| Settling after en rises from 1 ms of power-down, supply and ibias up all along, in the start-up windows | us | at most 300 | 128 (+172) | 137 (+163) | 116 (+184) | 137 (+163) | extracted | met |
+| Settling after en rises from 1 ms of power-down, ibias arriving 30 us after en, in the start-up windows | us | at most 300 | 158 (+142) | 168 (+132) | 147 (+153) | 167 (+133) | extracted | met |
 | Least Vds - Vdsat of the core and filter current sources, squarers, mirror inputs and filter input and sense pairs, Vx and Vy at +-200 mV | mV | at least 50 | 96.5 (+46.5) | 122 (+71.8) | 63.7 (+13.7) | 85.9 (+35.9) | schematic | met |
 | Phase margin of the level-shifted mirror loop in each core half | deg | at least 60 | 67.5 (+7.54) | 69.3 (+9.25) | 72.3 (+12.3) | 62.6 (+2.56) | schematic | met |
 | Phase margin of the squarer bias servo loop | deg | at least 60 | 69.2 (+9.15) | 71.1 (+11.1) | 77.4 (+17.4) | 72.5 (+12.5) | schematic | met |
-| Differential output noise over 1 Hz to 5 kHz, Vy at 200 mV DC (estimate from .noise) | uV rms | at most 170 | 140 (+30.0) | 142 (+28.1) | 160 (+9.55) | 123 (+47.2) | schematic | met |
+| Differential output noise over 1 Hz to 5 kHz, Vy at 200 mV DC (estimate from .noise) | uV rms | at most 170 | 140 (+30.0) | 142 (+28.1) | 160 (+9.56) | 123 (+47.2) | schematic | met |
 | Differential output noise density at 10 Hz, Vy at 200 mV DC (estimate from .noise) | uV/rtHz | at most 6 | 9.31 (-3.31) |  |  |  | schematic | missed |
 
 The drawn mult_core alone (signoff/mult_core.toml, verdict PASS) holds k on its extraction:
@@ -93,18 +93,40 @@ The drawn bias alone (signoff/bias.toml, verdict PASS) holds the copy ratios on 
 |---|---|---|---|---|---|---|---|---|
 | Largest error of ibc/ibias from 1 and of ibf/ibias from 0.47, extracted bias | % | at most 3 | 0.0756 (+2.92) |  | 1.69 (+1.31) | 1.66 (+1.34) | extracted | met |
 
+The drawn filter alone (signoff/filter.toml, verdict PASS) holds its -3 dB frequency alone on its extraction:
+
+| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| -3 dB frequency of the extracted filter alone, the 5 kHz Butterworth corner +-30 % | kHz | 3.5 to 6.5 | 4.72 (+1.22) |  | 3.82 (+0.323) | 5.82 (+0.675) | extracted | met |
+
 ## Power-down
 
-With en low the reference switch opens, the reference and the core's PMOS units are parked, the filter's bias line is parked at vdd and both outputs are clamped to vss. The powerdown bench (benches/powerdown.sp) feeds ibias from a PMOS mirror on its own supply, so the pin sits at that supply with en low, and takes the channel's vdd current as the mean of the last 0.5 ms of 5 ms with en low. The row holds it at tt, and the other corners are printed. The figures come from the last `signoff run signoff/onadem.toml`, with sumnet, mult_core and bias extracted.
+With en low the reference switch opens, the reference and the core's PMOS units are parked, the filter's bias line is parked at vdd and both outputs are clamped to vss. The powerdown bench (benches/powerdown.sp) feeds ibias from a PMOS mirror on its own supply, so the pin sits at that supply with en low, and takes the channel's vdd current as the mean of the last 0.5 ms of 5 ms with en low. The row holds it at tt, and the other corners are printed. The figures come from the last `signoff run signoff/onadem.toml`, with all four blocks extracted.
 
 | Corner | vdd current (nA) | ibias pin current (nA) | ibias pin voltage (V) | outp (mV) | outn (mV) |
 |---|---|---|---|---|---|
-| tt | 0.185 | 0.0015 | 1.80 | -4.2e-06 | -4.2e-06 |
-| ss_cold | 0.335 | 0.0027 | 1.62 | -4.5e-06 | -4.5e-06 |
-| ss_hot | 0.386 | 0.0053 | 1.62 | 0.00025 | 0.00025 |
-| ff_cold | 0.237 | 0.0019 | 1.98 | -1.3e-06 | -1.3e-06 |
+| tt | 0.266 | 0.0019 | 1.80 | 4.1e-05 | 4e-05 |
+| ss_cold | 0.179 | 0.0013 | 1.62 | 3.8e-05 | 3.8e-05 |
+| ss_hot | 0.185 | 0.0043 | 1.62 | 8.6e-05 | 8.6e-05 |
+| ff_cold | 0.302 | 0.00024 | 1.98 | 3e-05 | 3e-05 |
 
 mult_core pulls its squarer gates to vss with en low, which turns off the squarers, the servo replica, the mirrors and the loads, so what is left is leakage. The wake-up rows above count settling in the start-up windows from en rising, with ibias present all along (wake_held) and with ibias arriving 30 us after en (wake_late).
+
+## The filter before and after drawing
+
+The filter is the last block drawn. The figures that its drawing can move were run with the same commands before it was drawn, with the filter from its schematic (runs/filter_schematic.log), and after, with its extraction (runs/filter_extracted.log). sumnet, mult_core and bias are extracted in both. Each cell gives the range over the corners of the run, tt alone for the offset. The noise bench runs on the schematic of every block (signoff/schematic.toml) in both records, so only the filter's schematic changes that came with the drawing reach it.
+
+| Figure | Filter from its schematic | Filter extracted |
+|---|---|---|
+| offset sigma at tt, 30 samples (mV) | 5.89 | 7.25 |
+| first CMFB loop phase margin (deg) | 73.2 to 76.2 | 73.3 to 76.2 |
+| second CMFB loop phase margin (deg) | 76.6 to 79.5 | 75.8 to 78.8 |
+| start-up (us) | 140 to 159 | 145 to 166 |
+| wake-up, ibias held (us) | 110 to 129 | 116 to 137 |
+| wake-up, ibias after en (us) | 141 to 160 | 147 to 168 |
+| power-down current (nA) | 0.184 to 0.387 | 0.179 to 0.302 |
+| output noise, 1 Hz to 5 kHz, schematic (uV rms) | 123 to 160 | 123 to 160 |
+| noise density at 10 Hz, schematic (uV/rtHz) | 8.35 to 10.35 | 8.35 to 10.35 |
 
 ## Power
 
@@ -113,7 +135,7 @@ The supply current of each block was taken at tt, 1.8 V, 27 C with in-phase 200 
 | Block | Power (uW) |
 |---|---|
 | mult_core, with its 1 uA bias copy | 50.6 |
-| filter, with its 0.47 uA bias copy | 3.7 |
+| filter, with its 0.47 uA bias copy | 3.6 |
 | bias reference (ibias, 1 uA) | 1.8 |
 | total | 56.0 |
 
@@ -140,7 +162,7 @@ From runs/noise.log (`signoff run signoff/schematic.toml`, every block from its 
 
 ## Curves
 
-Every curve is from the curve run of `make datasheet`, which simulates its benches at tt, 1.8 V, 27 C on the extracted core (`signoff sim build/datasheet/datasheet.toml core_dc core_ac demod datasheet_filter datasheet_power --corner tt`, where the configuration is signoff/onadem.toml with the two datasheet benches added).
+Every curve is from the curve run of `make datasheet`, which simulates its benches at tt, 1.8 V, 27 C on the four extractions (`signoff sim build/datasheet/datasheet.toml core_dc core_ac demod datasheet_filter datasheet_power --corner tt`, where the configuration is signoff/onadem.toml with the two datasheet benches added).
 
 ### DC transfer
 
@@ -156,7 +178,7 @@ Core gain from Vx with Vy at 200 mV DC, loaded by the filter (benches/core_ac.sp
 
 ### Filter response
 
-The filter's output over the core output that drives it (benches/datasheet_filter.sp). Its low-frequency gain is -0.03 dB and its -3 dB frequency 4.86 kHz.
+The filter's output over the core output that drives it (benches/datasheet_filter.sp). Its low-frequency gain is -0.03 dB and its -3 dB frequency 4.71 kHz.
 
 ![Filter response](datasheet_filter_response.png)
 
@@ -184,7 +206,7 @@ The THD against amplitude, on the model with transistor check points (runs/thd.c
 
 ## Records outside CI
 
-`make crossings` (runs/crossings.log) runs the resistor and supply crossings with the extracted sumnet, mult_core and bias. Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's temperature coefficient, which ngspice drops. Headroom and the loop margins run on the schematic.
+`make crossings` (runs/crossings.log) runs the resistor and supply crossings with the four blocks extracted. Crossings ending in _tc scale the filter's res_xhigh_po lengths for the resistor's temperature coefficient, which ngspice drops, so they take the filter from its schematic and the other blocks extracted. Headroom and the mirror and servo loop margins run on the schematic.
 
 | Crossing | k (1/V) | linearity (% FS) | bandwidth (MHz) | output (mV) | residue (dB) | CMFB PM (deg) | mirror PM (deg) | servo PM (deg) | headroom (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -198,28 +220,37 @@ The THD against amplitude, on the model with transistor check points (runs/thd.c
 | ff_cold_tc |  |  |  | 82.0 | 66.5 | 73.2 |  |  | 90.4 |
 | ss_res_low_tc |  |  |  | 87.3 | 64.4 | 70.2 |  |  | 53.0 |
 
-`make extract` (runs/extract.log) compares the extracted core with the schematic copy, which carries the extraction's wiring as wire loads on the core's sensitive nets. The wiring capacitance on the sensitive nets of the three drawn blocks is gpa 77 fF, gna 80 fF, gpb 81 fF, gnb 73 fF, xa 31 fF, xb 32 fF, ga 48 fF, gb 45 fF, s 51 fF, op 13 fF, on 13 fF, xp 15 fF, xn 15 fF, yp 15 fF, yn 15 fF, sp 15 fF, sn 15 fF, dp 15 fF, dn 15 fF, ibias 7 fF, ibc 12 fF, ibf 8 fF, ref 79 fF.
+`make extract` (runs/extract.log) compares the extracted core with the schematic copy, which carries the extraction's wiring as wire loads on the core's sensitive nets, and the extracted filter alone with its schematic. The wiring capacitance on the sensitive nets of the four drawn blocks is gpa 77 fF, gna 80 fF, gpb 81 fF, gnb 73 fF, xa 31 fF, xb 32 fF, ga 48 fF, gb 45 fF, s 51 fF, op 13 fF, on 13 fF, xp 15 fF, xn 15 fF, yp 15 fF, yn 15 fF, sp 15 fF, sn 15 fF, dp 15 fF, dn 15 fF, ibias 7 fF, ibc 12 fF, ibf 8 fF, ref 79 fF, inp 23 fF, inn 18 fF, midp 713 fF, midn 706 fF, outp 305 fF, outn 301 fF, sense1p 123 fF, sense1n 121 fF, sense2p 116 fF, sense2n 118 fF. Within the filter's pairs the first net carries more by inp less inn 4.5 fF, midp less midn 7.0 fF, outp less outn 4.1 fF, sense1p less sense1n 1.7 fF, sense2p less sense2n -1.4 fF.
 
 | Corner | k extracted | k schematic | bandwidth extracted (MHz) | bandwidth schematic (MHz) |
 |---|---|---|---|---|
-| tt | 3.79 | 3.81 | 8.99 | 9.53 |
-| ss_hot | 3.75 | 3.76 | 6.65 | 7.01 |
-| ss_res_low | 4.40 | 4.42 | 6.80 | 7.22 |
+| tt | 3.79 | 3.81 | 8.27 | 9.53 |
+| ss_hot | 3.75 | 3.76 | 6.13 | 7.01 |
+| ss_res_low | 4.40 | 4.42 | 6.19 | 7.22 |
+
+| Corner | f0 extracted (kHz) | f0 schematic (kHz) | Q extracted | Q schematic | -3 dB extracted (kHz) | -3 dB schematic (kHz) |
+|---|---|---|---|---|---|---|
+| tt | 4.79 | 4.96 | 0.698 | 0.694 | 4.72 | 4.86 |
+| ss_hot | 3.84 | 3.96 | 0.704 | 0.701 | 3.82 | 3.92 |
+| ff_cold | 6.05 | 6.29 | 0.683 | 0.679 | 5.82 | 6.02 |
 
 `make offset-split` (runs/offset_mult_core.log, runs/offset_filter.log) gives an output offset sigma of 6.48 mV with mismatch in mult_core alone and 2.97 mV with mismatch in the filter alone, on the schematic at tt with 30 samples.
 
 ## Layout
 
-sumnet, mult_core and bias are drawn by klayout.db scripts in layout/, which share the device pieces of layout/devices.py. Each block's configuration judges its DRC in the kit's KLayout deck and in Magic's rules, LVS against its schematic and one row on its extraction. The filter is not drawn yet.
+All four blocks are drawn by klayout.db scripts in layout/, which share the device pieces of layout/devices.py. Each block's configuration judges its DRC in the kit's KLayout deck and in Magic's rules, LVS against its schematic and one row on its extraction.
 
 | Block | Area (um^2) | Verdict |
 |---|---|---|
 | sumnet | 4,826 | PASS |
 | mult_core | 27,331 | PASS |
 | bias | 1,737 | PASS |
+| filter | 87,061 | PASS |
 
 ![sumnet layout](sumnet_layout.png)
 
 ![mult_core layout](mult_core_layout.png)
 
 ![bias layout](bias_layout.png)
+
+![filter layout](filter_layout.png)

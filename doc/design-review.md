@@ -25,7 +25,7 @@ All four blocks are drawn. The E3 row gives its figures from `signoff run signof
 | D5 | At the .noise operating point the reference is zero, so the noise referred to Vx is infinite or meaningless. | minor | A .noise run with Vy held at 200 mV DC, labelled an estimate of what the lock-in mixes down. | the datasheet's noise figure, with a check that the poly resistors make noise | benches/noise.sp: 123 to 160 uV rms at the output over 1 Hz to 5 kHz, 2.2 to 3.6 uV/rtHz referred to Vx, an estimate (runs/noise.log, signoff/schematic.toml). res_xhigh_po bodies are silent in ngspice's .noise, so the bench puts their noise back and checks it |
 | E1 | The noise lever cut the filter tail current, but each tail carries 0.158 uA and its I R is already what the input swing needs, so no current is there to cut, and 86 to 110 uV of the output noise sits outside the sinks. | serious | No current cut and no 70 uV row. benches/noise.sp prints each device group's share, a project row holds the in-band noise at most 170 uV rms, and the flicker band is lowered by tail and sink area within a start-up of at most 200 us. | the noise bench in signoff/schematic.toml at the four corners, before and after the sizing (runs/noise.log, doc/failures.md) | The split names the filter's sinks and trims (81 to 111 uV rms) and the core (67 to 96 uV rms) first, then the tails, res_xhigh_po and the input pairs, with CMFB below 0.1 uV. The output noise reads 123 to 160 uV rms, from 128 to 166 before. At 10 Hz it reads 9.31 uV/rtHz at tt, from 9.81, against the 6 uV/rtHz goal: not met, since the core alone gives 8.2, and open in signoff/pending. Start-up reads 140 to 159 us |
 | E2 | Raising k through V_r = I_ref R_b breaks linearity at the low-resistor corners, and the crossings cap k at tt near 4.0. | serious | k rises through the loads' K_T alone, with the replica at the loads' length so that the loads' expansion is gone, and V_r untouched. The filter's input pairs went from 200 to 120 um to give back the bandwidth. The core was redrawn once. | core_dc at the locked corners and make crossings on the extraction, headroom at the temperature-scaled low-resistor corner (runs/crossings.log, doc/failures.md) | k reads 3.79 at tt and 3.56 to 4.11 at the locked corners, 3.19 to 4.40 at the crossings. Linearity is at most 2.05 % FS at the locked corners and 2.01 % FS at the crossings, bandwidth 6.65 MHz at ss_hot, headroom 53.0 mV at the temperature-scaled low-resistor corner. signoff/mult_core.toml ends SIGNOFF PASS. Seven attempts are recorded |
-| E3 | A drawn filter reaches the benches as one flat cell, so cmfb_loop, which servos nodes inside the biquad, and both sense-swap faults stop working. | serious | The filter is drawn with each CMFB loop break brought out, cmfb_loop reads only ports and labelled nets, the sense-swap patch edits the layout script too, and the noise bench runs on the schematic configuration. | cmfb_pm at the four corners on the extraction, and both fault entries caught with a figure | Open: the filter is not drawn yet. Its devices sit at one level with a 10k res_xhigh_po in each sense path, and cmfb_loop injects across those resistors on the closed filter, reading only ports and the nets that the drawing labels. At tt on the schematic it reads 73.35 and 76.73 degrees, against 73.25 and 76.63 with the old inductor break, which read 73.1 to 76.2 degrees over the four corners (runs/flat_filter.log). The noise bench runs in signoff/schematic.toml alone. With the sense swap, cmfb_pm reads -106.8 degrees and start-up 500 us at tt on the schematic. The patch's layout half comes with the drawing |
+| E3 | A drawn filter reaches the benches as one flat cell, so cmfb_loop, which servos nodes inside the biquad, and both sense-swap faults stop working. | serious | The filter is drawn with each CMFB loop break brought out, cmfb_loop reads only ports and labelled nets, the sense-swap patch edits the layout script too, and the noise bench runs on the schematic configuration. | cmfb_pm at the four corners on the extraction, and both fault entries caught with a figure | Closed. The filter is drawn flat, with each CMFB loop's sense path through a drawn 10k res_xhigh_po whose ends are labelled (sense1p, sense1n, sense2p, sense2n), and control1, control2, vcmf and vcmf_mid labelled for the loop bench's DC servos. cmfb_loop injects across those resistors and reads only ports and labelled nets, and startup, wake and power-down read only labelled nets. With all four blocks extracted (`signoff run signoff/onadem.toml`, SIGNOFF PASS) cmfb_pm reads 73.3 to 76.2 degrees over the four corners (the second loop 75.8 to 78.8), against 73.2 to 76.2 with the filter from its schematic (runs/filter_schematic.log, runs/filter_extracted.log). The sense-swap patch edits circuits/filter.spice and layout/filter_mos.py, is built with make layout, and both entries are caught with a figure at every corner: cmfb_pm -106.6 to -103.8 degrees and start-up 500 us. The noise bench runs in signoff/schematic.toml alone |
 | E4 | Power-down devices added after drawing would break LVS of every drawn block and fail every locked row until each block is redrawn. | serious | en and its switches went into the schematics first, sumnet and bias were drawn once after that, and the core was redrawn once with its squarer-gate pull-downs and the k lever together. | the power-down and wake-up benches at the four corners on the schematic, then on the three extractions (runs/powerdown.log) | bias and sumnet were each drawn once, and the core redrawn once, all three at SIGNOFF PASS. On the extractions the power-down current reads 0.19 to 0.39 nA and the wake-up 110 to 160 us |
 | E5 | A 20 nA power-down row cannot be measured with the benches' ideal 1 uA ibias, which either keeps sinking 1 uA or forces the copy gates over gmin. | serious | The powerdown bench feeds ibias from a PMOS mirror on its own supply and takes the vdd current from a transient, printing the pin's current and voltage. Wake-up runs with ibias held and with ibias 30 us after en. A planted fault that turns the filter's bias copy on with en low must fail the row. | powerdown, wake_held and wake_late at the four corners, and the fault entry | The vdd current reads 0.19 nA at tt (0.19 to 0.39 nA at the four corners) with the pin at its own supply and carrying 0.002 to 0.005 nA. wake_held reads 110 to 129 us and wake_late 141 to 160 us. The planted fault draws 15.4 uA at tt on the extraction and is caught |
 
