@@ -441,11 +441,12 @@ def test_mirror_loop_broken_loop_format_fails(tmp_path):
     fails("mirror_loop", tmp_path, message="no column tv_re")
 
 
-def test_mirror_loop_missing_current_injection(tmp_path):
-    make_mirror_loop(tmp_path)
-    table = np.genfromtxt(tmp_path / MIRROR[1], names=True)
-    write(tmp_path / MIRROR[1], {name: table[name] for name in ("frequency", "tv_re", "tv_im")})
-    fails("mirror_loop", tmp_path, message="no column ti_re")
+@pytest.mark.parametrize("bench, files", [("mirror_loop", MIRROR), ("cmfb_loop", CMFB)])
+def test_loop_missing_current_injection(tmp_path, bench, files):
+    MAKERS[bench](tmp_path)
+    table = np.genfromtxt(tmp_path / files[1], names=True)
+    write(tmp_path / files[1], {name: table[name] for name in ("frequency", "tv_re", "tv_im")})
+    fails(bench, tmp_path, message="no column ti_re")
 
 
 def test_loop_below_unity_at_low_frequency(tmp_path):
@@ -456,13 +457,6 @@ def test_loop_below_unity_at_low_frequency(tmp_path):
 def test_cmfb_loop_broken_loop_format_fails(tmp_path):
     make_loops(tmp_path, CMFB, [loop_gain(1000, 100, 2e5), loop_gain(1000, 100, 1e6)])
     fails("cmfb_loop", tmp_path, message="no column tv_re")
-
-
-def test_cmfb_loop_missing_current_injection(tmp_path):
-    make_cmfb_loop(tmp_path)
-    table = np.genfromtxt(tmp_path / CMFB[1], names=True)
-    write(tmp_path / CMFB[1], {name: table[name] for name in ("frequency", "tv_re", "tv_im")})
-    fails("cmfb_loop", tmp_path, message="no column ti_re")
 
 
 def test_cmfb_loop_garbled_row(tmp_path):

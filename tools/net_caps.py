@@ -25,7 +25,7 @@ def value(text):
 def joined_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
+        line = raw.split(";", 1)[0].split("$", 1)[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         if line.startswith("+"):

@@ -6,24 +6,11 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from net_caps import joined_lines
+
 PROPERTY = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 EXPRESSION = re.compile(r"^[\w.+\-*/() ]+$")
 SUFFIX = re.compile(r"_(\d+)p(\d+)$")  # Magic names a res_high_po of w = 0.35 res_high_po_0p35
-
-
-def joined_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";", 1)[0].split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ValueError("continuation line with nothing before it")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
 
 
 def number(text, params):
