@@ -84,6 +84,16 @@ def test_row_cells(tmp_path):
     assert cells == ["3.50 (+0.700)", "5.00 (+0.200)", "", "2.50 (-0.300)"]
 
 
+def test_window_rows_say_what_they_watch():
+    def row(name):
+        return {"name": name, "about": f"about {name}", "unit": "us", "limit": "at most 300", "stretch": False,
+                "corners": {}, "source": datasheet.EXTRACTED, "status": "met"}
+    lines = datasheet.results_table([row("startup"), row("power"), row("wake_late")])
+    assert lines[2].startswith("| about startup; the time for the bias lines")
+    assert "differential output not watched |" in lines[4]
+    assert lines[3].startswith("| about power | us |")
+
+
 def test_noise_log():
     lines, records = datasheet.noise_table(CASES / "datasheet_noise.log")
     assert records["ss_hot"]["noise_uv_rms"] == pytest.approx(166)

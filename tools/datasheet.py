@@ -266,11 +266,18 @@ def row_cells(row):
     return cells
 
 
+# what the start-up and wake-up rows watch, from benches/startup.windows, said in each of their rows
+WINDOW_ROWS = ("startup", "wake_held", "wake_late")
+WINDOW_NOTE = ("; the time for the bias lines, the core's labelled nodes and the core and filter common modes to "
+               "enter their windows, with the inputs at their common mode, the differential output not watched")
+
+
 def results_table(rows):
     lines = ["| Row | Unit | Limit | " + " | ".join(CORNERS) + " | Netlist | Status |",
              "|---|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for row in rows:
-        name = row["about"] + (" (stretch)" if row["stretch"] else "")
+        name = row["about"] + (WINDOW_NOTE if row["name"] in WINDOW_ROWS else "")
+        name += " (stretch)" if row["stretch"] else ""
         lines.append(f"| {name} | {row['unit']} | {row['limit']} | " + " | ".join(row_cells(row))
                      + f" | {row['source']} | {row['status']} |")
     return lines
@@ -605,9 +612,13 @@ def generate(args):
          "`signoff run signoff/onadem.toml`, with all four blocks extracted.", ""])
     add(powerdown_lines)
     add(["", "mult_core pulls its squarer gates to vss with en low, which turns off the squarers, the servo "
-         "replica, the mirrors and the loads, so what is left is leakage. The wake-up rows above count settling in the "
-         "start-up windows from en rising, with ibias present all along (wake_held) and with ibias "
-         "arriving 30 us after en (wake_late).", ""])
+         "replica, the mirrors and the loads, so what is left is leakage. The wake-up rows above count the time "
+         "from en rising until the bias lines, the core's labelled nodes and the core and filter common modes are in "
+         "their start-up windows (benches/startup.windows), with ibias present all along (wake_held) and with ibias "
+         "arriving 30 us after en (wake_late). The inputs sit at their common mode, and the differential output is "
+         "not watched. With a signal present, outp - outn then follows the filter's step response and settles "
+         "later: with a full-scale signal at ss_cold it is not within 1 mV of its final value 300 us after en "
+         "rises. No bench of signoff/onadem.toml measures that settling.", ""])
 
     add(["## The filter before and after drawing", "",
          "The filter is the last block drawn. The figures that its drawing can move were run with the same "

@@ -22,7 +22,7 @@ With en low the channel powers down. bias opens its reference switch, pulls the 
 
 ## Results
 
-All four blocks are drawn (see Layout below), and every bench of signoff/onadem.toml simulates their Magic extractions (wiring capacitance, no wire resistance). The figures come from `signoff run signoff/onadem.toml` at the four locked corners unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -20 C, low R and C). The project rows headroom, mirror_pm, servo_pm, output_noise and noise_10hz read device internals, route resistors or resistor terminals inside the filter, so they run in signoff/schematic.toml on the schematic copy of every block, which carries the extracted wiring of the core as wire loads (tools/loop_route.py). core_peaking on the extraction stands for the mirror and servo loops' stability there, and cmfb_pm breaks each CMFB loop at a drawn 10k resistor in its sense path, whose ends are labelled. The power-down and wake-up rows are the project's own, beyond the specification.
+All four blocks are drawn (see Layout below), and every bench of signoff/onadem.toml simulates their Magic extractions (wiring capacitance, no wire resistance). The figures come from `signoff run signoff/onadem.toml` at the four locked corners unless the row says otherwise. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_cold (1.98 V, -20 C, low R and C). The project rows headroom, mirror_pm, servo_pm, output_noise and noise_10hz read device internals, route resistors or resistor terminals inside the filter, so they run in signoff/schematic.toml on the schematic copy of every block, which carries the extracted wiring of the core as wire loads (tools/loop_route.py). core_peaking on the extraction stands for the mirror and servo loops' stability there, and cmfb_pm breaks each CMFB loop at a drawn 10k resistor in its sense path, whose ends are labelled. The power-down and wake-up rows are the project's own, beyond the specification. The start-up and wake-up rows give the time for the bias lines, the core's labelled nodes and the core and filter common modes to enter their windows (benches/startup.windows), with the inputs at their common mode, and the differential output is not watched. With a signal present, outp - outn then follows the filter's step response and settles later: with a full-scale signal at ss_cold it is not within 1 mV of its final value 300 us after en rises, and no bench of signoff/onadem.toml measures that settling.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -35,13 +35,13 @@ All four blocks are drawn (see Layout below), and every bench of signoff/onadem.
 | power (uW), extracted | at most 60, tt | 56.0 |  |  |  | met |
 | offset sigma (mV), extracted | at most 10, tt, 30 samples | 7.25 |  |  |  | met |
 | CMFB phase margin (deg), extracted | at least 45 | 73.3 | 76.2 | 73.7 | 73.4 | met |
-| start-up (us), extracted | at most 300 | 157 | 166 | 145 | 166 | met |
+| start-up (us), bias, core and common-mode nodes, inputs at common mode, extracted | at most 300 | 157 | 166 | 145 | 166 | met |
 | model against transistors (% FS), extracted | at most 3 | 0.092 | 0.035 | 0.143 | 0.218 | met |
 | THD (%), stretch, extracted | at most 1, tt | 0.59 |  |  |  | met |
 | quadrature (%), stretch, extracted | at most 2 | 0.071 | 0.072 | 0.063 | 0.049 | met |
 | power-down current (nA), project, extracted | at most 20, tt (other corners printed) | 0.27 | 0.18 | 0.19 | 0.30 | met |
-| wake-up, ibias held (us), project, extracted | at most 300 | 128 | 137 | 116 | 137 | met |
-| wake-up, ibias after en (us), project, extracted | at most 300 | 158 | 168 | 147 | 167 | met |
+| wake-up, ibias held (us), the same nodes and inputs, project, extracted | at most 300 | 128 | 137 | 116 | 137 | met |
+| wake-up, ibias after en (us), the same nodes and inputs, project, extracted | at most 300 | 158 | 168 | 147 | 167 | met |
 | headroom (mV), project, schematic | at least 50 | 96.5 | 122 | 63.7 | 85.9 | met |
 | mirror loop phase margin (deg), project, schematic | at least 60 | 67.5 | 69.3 | 72.3 | 62.6 | met |
 | servo loop phase margin (deg), project, schematic | at least 60 | 69.2 | 71.1 | 77.4 | 72.5 | met |

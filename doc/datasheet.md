@@ -61,14 +61,14 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C), ss_hot 
 | Total power from VDD, bias reference included | uW | at most 60 | 56.0 (+4.00) |  |  |  | extracted | met |
 | Output offset sigma, untrimmed, fixed-seed mismatch at typical | mV | at most 10 | 7.25 (+2.75), sigma of 30 samples |  |  |  | extracted | met |
 | Phase margin of each filter common-mode feedback loop | deg | at least 45 | 73.3 (+28.3) | 76.2 (+31.2) | 73.7 (+28.7) | 73.4 (+28.4) | extracted | met |
-| Settling of bias, core and filter nodes after a 10 us supply ramp | us | at most 300 | 157 (+143) | 166 (+134) | 145 (+155) | 166 (+134) | extracted | met |
+| Settling of bias, core and filter nodes after a 10 us supply ramp; the time for the bias lines, the core's labelled nodes and the core and filter common modes to enter their windows, with the inputs at their common mode, the differential output not watched | us | at most 300 | 157 (+143) | 166 (+134) | 145 (+155) | 166 (+134) | extracted | met |
 | Model against transistors, demodulated DC output at five Vx amplitudes from 40 to 200 mV | % FS | at most 3 | 0.0920 (+2.91) | 0.0348 (+2.97) | 0.143 (+2.86) | 0.218 (+2.78) | model against extracted blocks | met |
 | THD at the core output, Vx 400 mVpp at 100 kHz, Vy 200 mV DC (stretch) | % | at most 1 | 0.589 (+0.411) |  |  |  | extracted | met |
 | Output with a quadrature reference, as a share of the in-phase output (stretch) | % | at most 2 | 0.0712 (+1.93) | 0.0716 (+1.93) | 0.0627 (+1.94) | 0.0487 (+1.95) | extracted | met |
 | Channel vdd current with en low, ibias from a PMOS mirror on its own supply, mean of the last 0.5 ms of 5 ms | nA | at most 20 | 0.266 (+19.7) |  |  |  | extracted | met |
 | The power-down current at every locked corner, printed beside the typical row (stretch) | nA | at most 20 | 0.266 (+19.7) | 0.179 (+19.8) | 0.185 (+19.8) | 0.302 (+19.7) | extracted | met |
-| Settling after en rises from 1 ms of power-down, supply and ibias up all along, in the start-up windows | us | at most 300 | 128 (+172) | 137 (+163) | 116 (+184) | 137 (+163) | extracted | met |
-| Settling after en rises from 1 ms of power-down, ibias arriving 30 us after en, in the start-up windows | us | at most 300 | 158 (+142) | 168 (+132) | 147 (+153) | 167 (+133) | extracted | met |
+| Settling after en rises from 1 ms of power-down, supply and ibias up all along, in the start-up windows; the time for the bias lines, the core's labelled nodes and the core and filter common modes to enter their windows, with the inputs at their common mode, the differential output not watched | us | at most 300 | 128 (+172) | 137 (+163) | 116 (+184) | 137 (+163) | extracted | met |
+| Settling after en rises from 1 ms of power-down, ibias arriving 30 us after en, in the start-up windows; the time for the bias lines, the core's labelled nodes and the core and filter common modes to enter their windows, with the inputs at their common mode, the differential output not watched | us | at most 300 | 158 (+142) | 168 (+132) | 147 (+153) | 167 (+133) | extracted | met |
 | Least Vds - Vdsat of the core and filter current sources, squarers, mirror inputs and filter input and sense pairs, Vx and Vy at +-200 mV | mV | at least 50 | 96.5 (+46.5) | 122 (+71.8) | 63.7 (+13.7) | 85.9 (+35.9) | schematic | met |
 | Phase margin of the level-shifted mirror loop in each core half | deg | at least 60 | 67.5 (+7.54) | 69.3 (+9.25) | 72.3 (+12.3) | 62.6 (+2.56) | schematic | met |
 | Phase margin of the squarer bias servo loop | deg | at least 60 | 69.2 (+9.15) | 71.1 (+11.1) | 77.4 (+17.4) | 72.5 (+12.5) | schematic | met |
@@ -110,7 +110,7 @@ With en low the reference switch opens, the reference and the core's PMOS units 
 | ss_hot | 0.185 | 0.0043 | 1.62 | 8.6e-05 | 8.6e-05 |
 | ff_cold | 0.302 | 0.00024 | 1.98 | 3e-05 | 3e-05 |
 
-mult_core pulls its squarer gates to vss with en low, which turns off the squarers, the servo replica, the mirrors and the loads, so what is left is leakage. The wake-up rows above count settling in the start-up windows from en rising, with ibias present all along (wake_held) and with ibias arriving 30 us after en (wake_late).
+mult_core pulls its squarer gates to vss with en low, which turns off the squarers, the servo replica, the mirrors and the loads, so what is left is leakage. The wake-up rows above count the time from en rising until the bias lines, the core's labelled nodes and the core and filter common modes are in their start-up windows (benches/startup.windows), with ibias present all along (wake_held) and with ibias arriving 30 us after en (wake_late). The inputs sit at their common mode, and the differential output is not watched. With a signal present, outp - outn then follows the filter's step response and settles later: with a full-scale signal at ss_cold it is not within 1 mV of its final value 300 us after en rises. No bench of signoff/onadem.toml measures that settling.
 
 ## The filter before and after drawing
 
