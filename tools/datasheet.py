@@ -613,10 +613,9 @@ def generate(args):
     add(powerdown_lines)
     add(["", "mult_core pulls its squarer gates to vss with en low, which turns off the squarers, the servo "
          "replica, the mirrors and the loads, so what is left is leakage. The wake-up rows above count the time "
-         "from en rising until the bias lines, the core's labelled nodes and the core and filter common modes are in "
-         "their start-up windows (benches/startup.windows), with ibias present all along (wake_held) and with ibias "
-         "arriving 30 us after en (wake_late). The inputs sit at their common mode, and the differential output is "
-         "not watched. With a signal present, outp - outn then follows the filter's step response and settles "
+         "from en rising until the nodes named in their rows are in the start-up windows (benches/startup.windows), "
+         "with the inputs at their common mode and with ibias present all along (wake_held) or arriving 30 us "
+         "after en (wake_late). With a signal present, outp - outn then follows the filter's step response and settles "
          "later: with a full-scale signal at ss_cold it is not within 1 mV of its final value 300 us after en "
          "rises. No bench of signoff/onadem.toml measures that settling.", ""])
 

@@ -50,7 +50,7 @@ All four blocks are drawn (see Layout below), and every bench of signoff/onadem.
 
 signoff/onadem.toml ends SIGNOFF PASS with every row met on the four extractions and 4 of 4 planted faults caught, signoff/filter.toml ends SIGNOFF PASS (runs/filter_layout.log), and signoff/schematic.toml ends SIGNOFF OPEN on noise_10hz alone (runs/filter_extracted.log). The core gives 8.2 uV/rtHz of the 9.31 at 10 Hz by itself (its squarers and mirror inputs), so no filter sizing reaches the goal. The sizing attempts are in doc/failures.md, and the row stands in signoff/pending, which CI prints.
 
-Drawing the filter moved the figures below. The offset, CMFB, start-up, power-down and noise figures were run with the same commands before and after (runs/filter_schematic.log, runs/filter_extracted.log), and the bandwidth and residue before are from the last full `signoff run` with the filter from its schematic, at a774547. The core's bandwidth at ss_hot fell from 6.65 to 6.13 MHz, since gm1's input pair hangs on the core's output and its source nets carry about 100 fF of wiring and well (doc/failures.md). The offset sigma rose from 5.89 to 7.25 mV. It is an estimate from 30 fixed-seed samples, and the extraction draws a mismatch for every finger of the filter where the schematic drew one a device, so the draw itself changed. The residue at tt rose from 70.5 to 73.7 dB. The extracted filter's f0 sits about 3 % lower, which explains only 0.6 dB of that, and the rest was not traced. Start-up and wake-up take 5 to 8 us longer, and the power-down current stays between 0.18 and 0.30 nA. A whole `signoff run signoff/onadem.toml` now takes about 55 minutes on eight cores, where the whole CI took under 9 minutes before, since the kit's model gives each of the filter's 161 extracted res_xhigh_po segments a voltage-dependent body (doc/failures.md).
+Drawing the filter moved the figures below. The offset, CMFB, start-up, power-down and noise figures were run with the same commands before and after (runs/filter_schematic.log, runs/filter_extracted.log), and the bandwidth and residue before are from the last full `signoff run` with the filter from its schematic, at a774547. The core's bandwidth at ss_hot fell from 6.65 to 6.13 MHz, since gm1's input pair hangs on the core's output and its source nets carry about 100 fF of wiring and well (doc/failures.md). The offset sigma rose from 5.89 to 7.25 mV. It is an estimate from 30 fixed-seed samples, and the extraction draws a mismatch for every finger of the filter where the schematic drew one a device, so the draw itself changed. The residue at tt rose from 70.5 to 73.7 dB. The extracted filter's f0 sits about 3 % lower, which explains only 0.6 dB of that, and the rest was not traced. Start-up and wake-up take 5 to 8 us longer, and the power-down current stays between 0.18 and 0.30 nA. A whole `signoff run signoff/onadem.toml` now takes about 55 minutes on eight cores, where the whole CI took under 9 minutes before, since the kit's model gives each of the filter's 161 extracted res_xhigh_po segments a voltage-dependent body (doc/failures.md). The whole CI in a fresh clone took 80 minutes on eight cores and 453 CPU-minutes, over its 120 CPU-minute bound (runs/ci_time.log), and stands open in signoff/pending.
 
 | Figure | Filter from its schematic | Filter extracted |
 |---|---|---|

@@ -28,6 +28,6 @@ All four blocks are drawn. The E3 row gives its figures from `signoff run signof
 | E3 | A drawn filter reaches the benches as one flat cell, so cmfb_loop, which servos nodes inside the biquad, and both sense-swap faults stop working. | serious | The filter is drawn with each CMFB loop break brought out, cmfb_loop reads only ports and labelled nets, the sense-swap patch edits the layout script too, and the noise bench runs on the schematic configuration. | cmfb_pm at the four corners on the extraction, and both fault entries caught with a figure | Closed. The filter is drawn flat, with each CMFB loop's sense path through a drawn 10k res_xhigh_po whose ends are labelled (sense1p, sense1n, sense2p, sense2n), and control1, control2, vcmf and vcmf_mid labelled for the loop bench's DC servos. cmfb_loop injects across those resistors and reads only ports and labelled nets, and startup, wake and power-down read only labelled nets. With all four blocks extracted (`signoff run signoff/onadem.toml`, SIGNOFF PASS) cmfb_pm reads 73.3 to 76.2 degrees over the four corners (the second loop 75.8 to 78.8), against 73.2 to 76.2 with the filter from its schematic (runs/filter_schematic.log, runs/filter_extracted.log). The sense-swap patch edits circuits/filter.spice and layout/filter_mos.py, is built with make layout, and both entries are caught with a figure at every corner: cmfb_pm -106.6 to -103.8 degrees and start-up 500 us. The noise bench runs in signoff/schematic.toml alone |
 | E4 | Power-down devices added after drawing would break LVS of every drawn block and fail every locked row until each block is redrawn. | serious | en and its switches went into the schematics first, sumnet and bias were drawn once after that, and the core was redrawn once with its squarer-gate pull-downs and the k lever together. | the power-down and wake-up benches at the four corners on the schematic, then on the three extractions (runs/powerdown.log) | bias and sumnet were each drawn once, and the core redrawn once, all three at SIGNOFF PASS. On the extractions the power-down current reads 0.19 to 0.39 nA and the wake-up 110 to 160 us |
 | E5 | A 20 nA power-down row cannot be measured with the benches' ideal 1 uA ibias, which either keeps sinking 1 uA or forces the copy gates over gmin. | serious | The powerdown bench feeds ibias from a PMOS mirror on its own supply and takes the vdd current from a transient, printing the pin's current and voltage. Wake-up runs with ibias held and with ibias 30 us after en. A planted fault that turns the filter's bias copy on with en low must fail the row. | powerdown, wake_held and wake_late at the four corners, and the fault entry | The vdd current reads 0.19 nA at tt (0.19 to 0.39 nA at the four corners) with the pin at its own supply and carrying 0.002 to 0.005 nA. wake_held reads 110 to 129 us and wake_late 141 to 160 us. The planted fault draws 15.4 uA at tt on the extraction and is caught |
-| F1 | Start-up and wake-up figures read as time to a usable output, but watch no differential output, inputs at rest. | minor | Both documents say what is watched and that a signal settles later. | none; documents only | Stated |
+| F1 | Start-up and wake-up figures read as time to usable output, but watch no differential output, inputs at rest. | minor | Documents say what is watched, and that signals settle later. | datasheet unit test; make datasheet | Stated; datasheet regenerates unchanged |
 
 The second reading also noted three lesser points. The layout fault needs a build step, or the copy keeps the old GDS. The filter's temperature-scaled runs need the headroom bench too, because vcmf is a current times res_xhigh_po. It is run in make crossings, where ngspice's missing temperature coefficient of res_xhigh_po is put back by scaling the filter's resistor lengths by 1 + tc (T - 27) with tc = -1.47e-3 /K. The drawn core's own configuration must drive it through the bench bridge and the sumnet and load it with the filter.

@@ -285,3 +285,4 @@ Each failure below was met while the channel was brought up, the core drawn and 
 - Cause: Magic extracts each res_xhigh_po serpentine segment by segment (161 segments against 8 resistors in the schematic), and the kit's model gives every segment a voltage-dependent body that ngspice evaluates at every step. The wiring capacitors cost nothing measurable (start-up at tt took the same time without them), while linear resistors in place of the segments halved it.
 - Tried: merging the segments of each serpentine into one resistor in a copy of Magic's netlist, given to the benches through the extracted key of the filter's cell. Start-up at tt took 17 s against 32 s, and core_dc 87 s against 333 s, but the merged resistors overflowed in ngspice's Newton steps ("out of range for ^" in the kit's body expression) in model_check's DC grid at tt, and, with the end segments kept apart, in core_dc at every corner and in one offset sample. Magic's own netlist ran the same decks with no error. Every point of those DC sweeps starts over with gmin stepping under the kit's HSPICE compatibility (162 points in core_dc at tt with the filter from its schematic as well), which is where the wild Newton steps come from.
 - Fix: the channel's benches simulate Magic's netlist as extracted, and the longer runs are accepted. model_check's time-out is 60 minutes, since it took 32 minutes with every core busy, 30 of them in six channel runs (runs/filter_extracted.log gives the full run's time).
+- Still open: accepting the longer runs broke CI's bound. .ci/run in a fresh clone took 452.7 CPU-minutes against 120, and 79.9 wall minutes on 8 cores (runs/ci_time.log). It stands in signoff/pending as ci:cpu_minutes until CI runs a smaller set and the full run becomes a make target with a committed record.
